@@ -1,0 +1,1 @@
+"""kudlna product code: match synthesis, S-parameters, trim and model."""
