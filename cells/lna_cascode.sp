@@ -1,0 +1,53 @@
+* lna_cascode: inductively degenerated cascode, first stage of kudlna
+
+.subckt lna_cascode RFIN VB1 VBC LS LD VDD VSS
+
+* input coupling and gate bias
+* 2 pF keeps Cblk about 20 times Cgs, so it adds little to Q_BP
+xcblk RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* about 90 kohm (255 squares), Rg noise under 0.1 dB; settles with Cblk in about 0.2 us
+xrg VB1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+cwire_rfin RFIN VSS 20f
+cwire_g1 G1 VSS 25f
+
+* input device: 40 fingers of 5 um at 20 uA/um, gm about 40 mS at 4.0 mA
+xm1 CAS G1 LS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
++ ad=29 as=31 pd=12 ps=23
+* cascode: same fingers as M1 so the Miller gain gm1/gm2 stays near 1
+xm2 LD VBC CAS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
++ ad=29 as=31 pd=12 ps=23
+cwire_cas CAS VSS 15f
+cwire_ld LD VSS 30f
+
+* cascode gate decap
+xcvbc VBC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* load de-Q and its temperature compensation
+* Cq couples the resistors to LD so that Mq sees Vgs = VBC, and it is tuned
+* out with the load coil. Mq in triode sets most of the load: its
+* resistance rises hot, slow and at low supply, as gm falls.
+xcq LD DEQ sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xrq DEQ VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2
+xmq DEQ VBC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=1.2 as=1.2 pd=4.6 ps=4.6
+cwire_deq DEQ VSS 10f
+
+* supply decap, about 18 pF damped by 7 ohm against the 1 nH bond wire
+xcdd1 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdd2 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdd3 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdd4 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdd5 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdd6 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdd7 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdd8 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdd9 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdd10 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrdd1 DD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrdd2 DD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrdd3 DD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrdd4 DD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrdd5 DD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrdd6 DD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+
+.ends lna_cascode
