@@ -3,17 +3,20 @@
 .subckt lna_cascode RFIN VB1 VBC LS LD VDD VSS
 
 * input coupling and gate bias
-* 2 pF keeps Cblk about 20 times Cgs, so it adds little to Q_BP
-xcblk RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 4.2 pF, 16 ohm at 2.44 GHz: every ohm of series reactance raises Q_BP once
+* the RFIN pad capacitance is across it
+xcblk RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * about 90 kohm (255 squares), Rg noise under 0.1 dB; settles with Cblk in about 0.2 us
 xrg VB1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
 cwire_rfin RFIN VSS 20f
 cwire_g1 G1 VSS 25f
 
-* input device: 40 fingers of 5 um at 20 uA/um, gm about 40 mS at 4.0 mA
-xm1 CAS G1 LS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
-+ ad=29 as=31 pd=12 ps=23
-* cascode: same fingers as M1 so the Miller gain gm1/gm2 stays near 1
+* input device: 60 fingers of 5 um at 13 uA/um, gm about 50 mS at 4.0 mA.
+* The width is set by the match, not by noise: 200 um left Q_BP near 5 at the
+* board side of the pad, 300 um brings it to about 3.6 with Ls = 1.2 nH.
+xm1 CAS G1 LS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
++ ad=43.5 as=45 pd=17.4 ps=28
+* cascode: 40 fingers, Miller gain gm1/gm2 about 1.2 with less capacitance on CAS
 xm2 LD VBC CAS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 + ad=29 as=31 pd=12 ps=23
 cwire_cas CAS VSS 15f
@@ -28,8 +31,9 @@ xcvbc VBC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * resistance rises hot, slow and at low supply, as gm falls.
 xcq LD DEQ sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xrq DEQ VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2
-xmq DEQ VBC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-+ ad=1.2 as=1.2 pd=4.6 ps=4.6
+* Mq about 200 ohm in triode at Vgs = VDD, Rq 740 ohm beside it: about 165 ohm
+xmq DEQ VBC VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1
++ ad=0.725 as=0.725 pd=5.58 ps=5.58
 cwire_deq DEQ VSS 10f
 
 * supply decap, about 18 pF damped by 7 ohm against the 1 nH bond wire

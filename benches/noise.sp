@@ -1,0 +1,49 @@
+* kudlna noise figure from .noise, source referred to 290 K, output loads noiseless
+.include ../cells/kudlna.sp
+.include fixture.sp
+.include ../module/match.sp
+
+vdd board 0 {vdd}
+xfeed board vdd_chip vdd_feed
+xiref iref iref_source
+xpins en t3 t2 t1 t0 static_pins
+vsrc src 0 dc 0 ac 1
+rsrc src mod 50
+xmatch mod rfin_board match_network
+xpad rfin_board rfin rfin_pad
+xdut vdd_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
+cmix rfout 0 250f
+rmix rfout 0 2k noisy=0
+rport rfout 0 50 noisy=0
+
+.options sparse
+
+.control
+noise v(rfout) vsrc lin 15 2.36g 2.5g 1
+setplot noise1
+
+* The source resistor runs at the corner's temperature, since ngspice takes an
+* instance temp as an offset. Its own noise is swapped for that at 290 K.
+let tsource = @rsrc[temp] + 273.15
+let n290 = 4*1.380649e-23*290*50
+let nf_db = 10*log10((inoise_spectrum^2 - 4*1.380649e-23*tsource*50 + n290)/n290)
+let nf_max_db = vecmax(nf_db)
+let nf_2g44_db = nf_db[8]
+print nf_max_db nf_2g44_db
+
+* contributions at 2.44 GHz, percent of the output noise power
+let total = onoise_spectrum[8]^2/100
+let pct_source = onoise_rsrc[8]^2/total
+let pct_m1 = onoise.m.xdut.xcore.xcas.xm1.msky130_fd_pr__nfet_01v8[8]^2/total
+let pct_m2 = onoise.m.xdut.xcore.xcas.xm2.msky130_fd_pr__nfet_01v8[8]^2/total
+let pct_rg = (onoise_r.xdut.xcore.xcas.xrg.rbody[8]^2+onoise_r.xdut.xcore.xcas.xrg.rhead[8]^2)/total
+let pct_ls = onoise_r.xdut.xcore.rls[8]^2/total
+let pct_ld = onoise_r.xdut.xcore.rld[8]^2/total
+let pct_mq = onoise.m.xdut.xcore.xcas.xmq.msky130_fd_pr__nfet_01v8[8]^2/total
+let pct_rq = (onoise_r.xdut.xcore.xcas.xrq.rbody[8]^2+onoise_r.xdut.xcore.xcas.xrq.rhead[8]^2)/total
+let pct_stage2 = (onoise.m.xdut.xcore.xfb.xmn.msky130_fd_pr__nfet_01v8[8]^2+onoise.m.xdut.xcore.xfb.xmp.msky130_fd_pr__pfet_01v8[8]^2+onoise_r.xdut.xcore.xfb.xrf.rbody[8]^2+onoise_r.xdut.xcore.xfb.xrf.rhead[8]^2)/total
+let pct_pad = onoise_r.xpad.rbond[8]^2/total
+let pct_other = 100-pct_source-pct_m1-pct_m2-pct_rg-pct_ls-pct_ld-pct_mq-pct_rq-pct_stage2-pct_pad
+print pct_source pct_m1 pct_m2 pct_rg pct_ls pct_ld pct_mq pct_rq pct_stage2 pct_pad pct_other
+.endc
+.end

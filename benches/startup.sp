@@ -1,0 +1,36 @@
+* kudlna start-up: EN rises at 1 us, untrimmed, no RF
+.include ../cells/kudlna.sp
+.include fixture.sp
+.include ../module/match.sp
+
+vdd board 0 {vdd}
+xfeed board vdd_chip vdd_feed
+xiref iref iref_source
+ven en_source 0 pwl(0 0 1u 0 1.001u {vdd})
+xen en_source en driver
+vtrim3 t3_source 0 {vdd*floor(code/8)}
+vtrim2 t2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim1 t1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 t0_source 0 {vdd*(code-2*floor(code/2))}
+xt3 t3_source t3 driver
+xt2 t2_source t2 driver
+xt1 t1_source t1 driver
+xt0 t0_source t0 driver
+rsrc mod 0 50
+xmatch mod rfin_board match_network
+xpad rfin_board rfin rfin_pad
+xdut vdd_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
+xmix rfout mixer_load
+
+.control
+tran 1n 30u 0 2n
+let idd = -i(vdd)
+meas tran idd_off avg idd from=0.5u to=0.95u
+meas tran idd_final avg idd from=25u to=30u
+let deviation = abs(idd/idd_final - 1)
+meas tran t_settle when deviation=0.02 cross=last
+let settle_us = (t_settle - 1u)*1e6
+let idd_off_ua = idd_off*1e6
+print settle_us idd_off_ua
+.endc
+.end
