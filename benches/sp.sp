@@ -37,5 +37,9 @@ let S_1_2 = S_3_4
 let S_2_1 = S_4_3
 let S_2_2 = S_4_4
 wrs2p core.s2p
+
+* gate drive of the load's compensation device, which must sit at VBC
+let mq_vgs_v = @m.xdut1.xcore.xcas.xmq.msky130_fd_pr__nfet_01v8[vgs]
+print mq_vgs_v
 .endc
 .end
