@@ -10,9 +10,11 @@ cwire_g G VSS 15f
 xmn D G VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 + ad=6 as=7 pd=3 ps=13
 
-* current-source load: 48 units of the bias diode's w=4 l=0.15, 24 times IBIAS
-xmp D VBP VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=48
-+ ad=28 as=29 pd=14 ps=24
+* current-source load: 48 fingers of the VBP diode's 13 um, 24 times IBIAS.
+* L is 0.5 um because at 0.15 um the load's current followed its Vsd, which is
+* VDD less stage 2's own Vgs, and ran from 0.85 to 1.83 mA over the corners.
+xmp D VBP VDD VDD sky130_fd_pr__pfet_01v8 w=624 l=0.5 nf=48
++ ad=90.5 as=94.3 pd=14 ps=41
 cwire_d D VSS 20f
 
 * shunt feedback, also the gate's DC bias (G sits at the drain voltage)

@@ -24,6 +24,11 @@ S11_GOAL_DB = -11.0
 GATE_MODELS = ("tt", "ss_hot", "ff_cold")
 ORDERS = (2, 3)
 NORTON_KINDS = ("capacitive", "inductive")
+NO_NORTON = "none"
+
+# 0402 parts: a wound inductor above about 27 nH self-resonates close to the
+# band, and the ladder models no self-resonance, so such a part is refused.
+LARGEST_PART = {"L": 27e-9, "C": 100e-12}
 PART_KIND = {"capacitive": "C", "inductive": "L"}
 PART_NAME = {"C": "capacitor", "L": "inductor"}
 ARTICLE = {"capacitive": "a", "inductive": "an"}
@@ -341,6 +346,8 @@ def apply_norton(elements, r_source, kind, g, q_t, target_ohm=SOURCE_OHM):
     side ends up at the higher level, so the direction of the step fixes where
     the section can go. Returns the new elements (gate outwards) and N.
     """
+    if kind == NO_NORTON:
+        return list(elements), 1.0
     if kind not in NORTON_KINDS:
         raise ValueError(f"Norton kind must be one of {NORTON_KINDS}, got {kind!r}")
     _check_positive("source resistance", r_source)
@@ -776,9 +783,21 @@ class Candidate:
     loss_2g44_db: float
 
 
+def check_part_range(elements):
+    for element in elements:
+        if element.on_chip or element.value <= 0:
+            continue
+        if element.value > LARGEST_PART[element.kind]:
+            raise ValueError(
+                f"the {element.label} of {_format_value(element.kind, element.value)} is beyond "
+                f"the 0402 range (at most {_format_value(element.kind, LARGEST_PART[element.kind])})"
+            )
+
+
 def evaluate_candidate(gate, gate_models, order, norton):
     synthesis = synthesize(gate, order, norton)
     rounded = round_network(synthesis.elements, gate_models)
+    check_part_range(rounded)
     s11_worst, worst_model, _ = worst_s11(rounded, gate_models)
     s11_nearest, _, _ = worst_s11(nearest_parts(synthesis.elements), gate_models)
 
@@ -910,16 +929,16 @@ def run(gate_files, out=None):
     rho_bode = bode_limit(gate.q_bp, transform_q(*FIT_BAND_HZ))
     _print_figure("s11_bode_db", reflection_db(rho_bode), 2)
 
-    candidates = []
+    candidates, plain = [], []
     for order in ORDERS:
-        for norton in NORTON_KINDS:
+        for norton in NORTON_KINDS + (NO_NORTON,):
             prefix = f"n{order}_{norton}"
             try:
                 candidate = evaluate_candidate(gate, gate_models, order, norton)
             except ValueError as error:
                 print(f"{prefix}: skipped, {error}")
                 continue
-            candidates.append(candidate)
+            (plain if norton == NO_NORTON else candidates).append(candidate)
             synthesis = candidate.synthesis
             _print_figure(f"{prefix}_q_bp", gate.q_bp)
             _print_figure(f"{prefix}_s11_fano_db", reflection_db(synthesis.fano.rho_max), 2)
@@ -929,7 +948,13 @@ def run(gate_files, out=None):
             _print_figure(f"{prefix}_loss_db", candidate.loss_db)
             _print_figure(f"{prefix}_loss_2g44_db", candidate.loss_2g44_db)
 
-    chosen, rule = choose(candidates)
+    # A network without a Norton is taken only when no Norton fits 0402 parts. Its
+    # source stays at 50 ohm, and the mismatch is part of its worst S11.
+    if candidates:
+        chosen, rule = choose(candidates)
+    else:
+        chosen, rule = choose(plain)
+        rule += ", from the networks without a Norton, since no Norton fits 0402 parts"
     synthesis = chosen.synthesis
     print(f"chosen: {chosen.name}, by {rule}")
     _print_figure("order", f"{synthesis.order}")
@@ -943,8 +968,12 @@ def run(gate_files, out=None):
     _print_figure("loss_2g44_db", chosen.loss_2g44_db)
 
     if out:
+        norton = (
+            "no Norton" if synthesis.norton == NO_NORTON
+            else f"{synthesis.norton} Norton N {synthesis.turns:.3f}"
+        )
         comment = (
-            f"order {synthesis.order}, {synthesis.norton} Norton N {synthesis.turns:.3f}, "
+            f"order {synthesis.order}, {norton}, "
             f"tt gate {gate.resistance:.2f} ohm {gate.capacitance * 1e12:.4f} pF "
             f"{gate.inductance * 1e9:.3f} nH, Q_BP {gate.q_bp:.3f}"
         )

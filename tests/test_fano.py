@@ -509,8 +509,8 @@ def test_bad_csv_raises(tmp_path, case, message):
 # Netlist
 
 def test_netlist_form_and_values():
-    fit = fano.fit_gate(FIT_HZ, series_rlc(FIT_HZ, 30, 1e-9, 0.45e-12))
-    models = gate_models(30, 1e-9, 0.45e-12)
+    fit = fano.fit_gate(FIT_HZ, series_rlc(FIT_HZ, 18, 1e-9, 0.8e-12))
+    models = gate_models(18, 1e-9, 0.8e-12)
     candidate = fano.evaluate_candidate(fit, models, 3, "inductive")
     text = fano.netlist(candidate.rounded)
     lines = text.splitlines()
@@ -551,10 +551,10 @@ def run_cli(*args):
     )
 
 
-def gate_files(tmp_path, resistance=30.0):
+def gate_files(tmp_path, resistance=18.0, capacitance=0.8e-12):
     files = {}
     for name, scale in (("tt", 1.0), ("ss_hot", 0.85), ("ff_cold", 1.15)):
-        z = series_rlc(FIT_HZ, resistance * scale, 1e-9, 0.45e-12)
+        z = series_rlc(FIT_HZ, resistance * scale, 1e-9, capacitance)
         files[name] = write_csv(tmp_path / f"{name}.csv", FIT_HZ, z)
     return files
 
@@ -573,7 +573,7 @@ def test_cli_writes_the_chosen_network(tmp_path):
             figures[name] = value
     assert figures["order"] == "3"
     assert figures["norton"] == "inductive"
-    assert float(figures["q_bp"]) == pytest.approx(1 / (OMEGA_0 * 30 * 0.45e-12), abs=0.001)
+    assert float(figures["q_bp"]) == pytest.approx(1 / (OMEGA_0 * 18 * 0.8e-12), abs=0.001)
     assert float(figures["s11_rounded_worst_db"]) <= -11
     assert 0.5 < float(figures["loss_db"]) < 2.0
     assert "n2_capacitive: skipped" in first.stdout
@@ -605,10 +605,33 @@ def test_cli_garbled_gate_file_fails(tmp_path):
     assert not out.exists()
 
 
+def test_cli_takes_a_network_without_norton_only_when_no_norton_fits(tmp_path):
+    # at 30 ohm the Norton's shunt inductor would be some 80 nH
+    files = gate_files(tmp_path, resistance=30.0, capacitance=0.45e-12)
+    out = tmp_path / "match.sp"
+    result = run_cli(*[f"--gate={name}={path}" for name, path in files.items()], "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    assert "n3_inductive: skipped, the Norton shunt inductor" in result.stdout
+    assert "since no Norton fits 0402 parts" in result.stdout
+    assert "norton = none" in result.stdout
+    assert "no Norton" in out.read_text().splitlines()[1]
+
+
+def test_parts_beyond_the_0402_range_are_refused():
+    small = Element("series", "L", 27e-9, "series inductor", 1)
+    large = Element("series", "L", 27.1e-9, "series inductor", 1)
+    fano.check_part_range([small])
+    with pytest.raises(ValueError, match="beyond the 0402 range"):
+        fano.check_part_range([large])
+    with pytest.raises(ValueError, match="beyond the 0402 range"):
+        fano.check_part_range([Element("shunt", "C", 101e-12, "shunt capacitor", 2)])
+
+
 def test_cli_fails_when_every_candidate_is_skipped(tmp_path):
     files = {}
     for name in fano.GATE_MODELS:
-        z = series_rlc(FIT_HZ, 0.1, 0.0, 1 / (OMEGA_0 * 0.1 * 5))
+        # 2 kohm at Q 5 asks for some 650 nH in series, beyond any 0402 part
+        z = series_rlc(FIT_HZ, 2000, 0.0, 1 / (OMEGA_0 * 2000 * 5))
         files[name] = write_csv(tmp_path / f"{name}.csv", FIT_HZ, z)
     result = run_cli(*[f"--gate={name}={path}" for name, path in files.items()])
     assert result.returncode != 0

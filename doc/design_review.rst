@@ -1,0 +1,112 @@
+Design review findings
+======================
+
+The plan was reviewed before design work, and a second reading of the plan added four
+cases. This table keeps each finding with its fix and with the test or run that covers it
+today. A run named here is a signoff run of ``signoff/kudlna.toml`` unless it says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The module network dissipates about 1.3 dB, not the 0.4 dB first budgeted, so the
+       worst-corner noise figure reaches 4.6-4.9 dB.
+     - blocks nf_band
+     - ``kudlna.fano`` prints the rounded network's dissipation loss and picks order, Q_BP and
+       Norton kind for the least loss with S11 in budget. The network's resistors sit at the
+       corner temperature in the noise bench.
+     - ``tests/test_fano.py`` (lossy ladder against a hand value); row nf_band at every corner.
+   * - R2
+     - A gate model from gm Ls / Cgs alone ignores Cgd and the coupling capacitor, so Q_BP came
+       out 1.5-2 times too low.
+     - blocks s11_band
+     - The series RLC is fitted to the simulated input impedance (bench ``gate``), pad included.
+     - ``tests/test_fano.py`` (series RLC with a shunt C); own row gate_q; the [[rebuilt]] check.
+   * - R3
+     - Rounding each part to the nearest 0402 value detunes the small resonators by up to 14%.
+     - blocks s11_band
+     - Coarse part first, partner re-solved and rounded, neighbour sets scored over the tt,
+       ss_hot and ff_cold gate models.
+     - ``tests/test_fano.py`` (a case where nearest parts miss and the re-solved set meets).
+   * - R4
+     - A trim range centred on the reset code leaves IREF x0.8 short of 5.5 mA.
+     - blocks trim_cover
+     - DAC of 24 units with a base of 18, 5.5 mA near code 6 at nominal IREF.
+     - Row trim_cover at iref_scale 0.8, 1.0, 1.2 at every corner.
+   * - R5
+     - Gain follows gm in both stages, so the spread is 2.9-3.6 dB against 3 dB.
+     - likely blocks gain_spread_db
+     - Stage 1's load is set by a triode device gated from VBC beside a res_high_po resistor.
+     - Goal gain_spread_db; the sp bench prints S21 at 2.44 GHz at every corner.
+   * - R6
+     - A failed meas in the trim search would keep the previous code's current.
+     - blocks every trimmed row
+     - The trim deck sets the result to -1 before each meas and prints the code beside it.
+       ``kudlna.trim`` refuses -1, a negative, a repeated or a missing value.
+     - ``tests/test_trim.py`` and ``tests/test_trimmed.py``.
+   * - R7
+     - A 10 kohm gate bias resistor costs 0.3-0.6 dB of noise figure.
+     - costs margin
+     - Rg is 90 kohm of res_high_po.
+     - The noise bench prints Rg's share of the output noise (pct_rg).
+   * - R8
+     - The loop bench could not open the FB-to-G tie inside ``kudlna``.
+     - costs margin
+     - ``kudlna_core`` has FB and G as ports and ``kudlna`` ties them.
+     - Row loop_margin at every corner.
+   * - R9
+     - The IBIAS path has about 0.4 V beside the p-channel diode at ss_cold.
+     - costs margin
+     - Leg switches drop at most 50 mV, DAC units run at low saturation voltage, p-channel
+       diode at L 0.15 um.
+     - The dac bench at every corner; the crossing runs of the next issue are not run yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - RFIN had no pad or bond wire model, so the 0.15 pF pad and clamp would raise the load Q
+       by about 1.5 and the match would be made for the wrong load.
+     - blocks s11_band
+     - Every bench has the RFIN pad, clamp and 1 nH bond wire between the module and the chip,
+       and the gate fit includes them. M1 was widened to 300 um and Cblk raised to 4.2 pF to
+       hold Q_BP at the board side (see ``doc/note_pad_q.rst``).
+     - Own row gate_q (Q_BP at most 4.5 at every corner); row s11_band.
+   * - 2
+     - mu taken only through the band-pass module hides an unstable core input.
+     - blocks mu_stability
+     - The sp bench also takes the S-parameters with port 1 on RFIN and no module, and mu_min
+       is the smaller of the two.
+     - Row mu_stability (mu_min over both), with mu_module_min and mu_core_min printed.
+   * - 3
+     - A compensation device across the load coil has its gate, drain and source all at VDD,
+       so it never conducts.
+     - blocks gain_spread_db
+     - The de-Q resistor and the triode device are coupled to LD by a MIM capacitor and
+       returned to VSS, so the device sees VBC as its gate-source voltage.
+     - Own row load_compensation_drive (its Vgs at every corner).
+   * - 4
+     - The bias mirrors' mismatch is not covered by the trim range's margin, and no bench
+       samples it.
+     - blocks trim_cover
+     - N0 = 18 of 24 units, which leaves about 10% at both ends of the IREF spread.
+     - Own row trim_cover_mismatch (the trim search over 30 mismatch samples at tt and
+       iref_scale 0.8, 1.0, 1.2).
