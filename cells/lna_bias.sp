@@ -13,7 +13,8 @@ xp0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd
 * The replica is two of M1's 60 fingers of 5 um (1:30). A single finger would
 * halve the bias current, but the model puts it 11% below M1's fingers at the
 * same bias. xprep has 11 fingers (2.75 IBIAS, 138 uA) rather than 2.67 IBIAS,
-* because M1 with its wider array runs about 3% below its replica.
+* because M1 with its wider array runs below its replica. One more finger
+* would centre tt on code 5 and leave ff at IREF x1.2 short of code 0.
 xprep VB1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
 xnr VB1 VB1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 

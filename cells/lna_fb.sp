@@ -2,8 +2,9 @@
 
 .subckt lna_fb IN G FB OUT VBP VDD VSS
 
-* input coupling, about 20 times the gate's own capacitance
-xcc IN G sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* input coupling, 0.67 pF, about ten times the gate's own capacitance. With
+* 2.1 pF the gate's pole fell to 44 MHz and the loop kept only 47 degrees at ss_hot.
+xcc IN G sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 cwire_g G VSS 15f
 
 * gain device: 8 fingers of 5 um at 1.2 mA, gm about 10 mS
