@@ -38,6 +38,12 @@ let S_2_1 = S_4_3
 let S_2_2 = S_4_4
 wrs2p core.s2p
 
+* gain per stage at 2.44 GHz, port 1 driving 1 V of EMF and port 2 as the load
+ac lin 1 2.44g 2.44g
+let s21_stage1_db = db(2*v(xdut1.xcore.ld))
+let s21_stage2_db = db(v(rfout1)/v(xdut1.xcore.ld))
+print s21_stage1_db s21_stage2_db
+
 * gate drive of the load's compensation device, which must sit at VBC
 let mq_vgs_v = @m.xdut1.xcore.xcas.xmq.msky130_fd_pr__nfet_01v8[vgs]
 print mq_vgs_v

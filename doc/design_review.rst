@@ -46,7 +46,10 @@ First review
      - Gain follows gm in both stages, so the spread is 2.9-3.6 dB against 3 dB.
      - likely blocks gain_spread_db
      - Stage 1's load is set by a triode device gated from VBC beside a res_high_po resistor.
-     - Goal gain_spread_db; the sp bench prints S21 at 2.44 GHz at every corner.
+     - Goal gain_spread_db (1.13 dB after trim). The sp bench prints each stage's S21 at
+       2.44 GHz at every corner. At code 8 and nominal IREF stage 1 runs from 22.4 dB
+       (ff_cold) to 24.8 dB (ss_hot) and stage 2 from -6.4 dB to -8.6 dB, so the compensation
+       overshoots in stage 1 and offsets stage 2 rather than holding each stage to its budget.
    * - R6
      - A failed meas in the trim search would keep the previous code's current.
      - blocks every trimmed row
@@ -68,7 +71,9 @@ First review
      - costs margin
      - Leg switches drop at most 50 mV, DAC units run at low saturation voltage, p-channel
        diode at L 0.15 um.
-     - The dac bench at every corner; the crossing runs of the next issue are not run yet.
+     - Row trim_cover at ss_cold (the search reaches 5.5 mA within 1.6%). The dac bench runs
+       at tt over mismatch only. The crossing runs at ss and -20 C are not run yet, and stand
+       in signoff/pending as crossing_runs.
 
 Second review
 -------------
