@@ -6,7 +6,7 @@
 * 4.2 pF, 16 ohm at 2.44 GHz: every ohm of series reactance raises Q_BP once
 * the RFIN pad capacitance is across it
 xcblk RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-* about 90 kohm (255 squares), Rg noise under 0.1 dB; settles with Cblk in about 0.2 us
+* about 90 kohm (255 squares), so its noise stays under 0.1 dB; 0.4 us with Cblk
 xrg VB1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
 cwire_rfin RFIN VSS 20f
 cwire_g1 G1 VSS 25f
@@ -22,16 +22,18 @@ xm2 LD VBC CAS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 cwire_cas CAS VSS 15f
 cwire_ld LD VSS 30f
 
-* cascode gate decap
+* cascode gate decap, 1 pF, a few ohm at RF
 xcvbc VBC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * load de-Q and its temperature compensation
 * Cq couples the resistors to LD so that Mq sees Vgs = VBC, and it is tuned
 * out with the load coil. Mq in triode sets most of the load: its
 * resistance rises hot, slow and at low supply, as gm falls.
+* Cq 2.1 pF, 31 ohm at 2.44 GHz against the 215 ohm behind it
 xcq LD DEQ sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xrq DEQ VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2
-* Mq about 200 ohm in triode at Vgs = VDD, Rq 740 ohm beside it: about 165 ohm
+* Mq about 300 ohm in triode at Vgs = 1.8 V and Rq 740 ohm beside it; with the
+* coil's own loss the load is about 165 ohm at 2.44 GHz, for 23 dB in stage 1
 xmq DEQ VBC VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
 cwire_deq DEQ VSS 10f

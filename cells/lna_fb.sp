@@ -18,7 +18,8 @@ xmp D VBP VDD VDD sky130_fd_pr__pfet_01v8 w=624 l=0.5 nf=48
 + ad=90.5 as=94.3 pd=14 ps=41
 cwire_d D VSS 20f
 
-* shunt feedback, also the gate's DC bias (G sits at the drain voltage)
+* shunt feedback, 1.7 kohm, also the gate's DC bias (G sits at the drain voltage).
+* It barely loads the drain at RF, where the 50 ohm port and mixer set the gain.
 xrf D FB VSS sky130_fd_pr__res_high_po w=1.41 l=6.3
 
 * output coupling into the mixer, 13 ohm at 2.44 GHz
