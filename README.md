@@ -6,6 +6,9 @@ degeneration drives a resistive shunt-feedback second stage, which is loaded by 
 A bias mirror sets both stages from a reference current, and a 4-bit DAC on that reference trims
 the supply current to 5.5 mA in production. The input match is an off-chip Fano-Chebyshev
 band-pass network on the module, synthesised by `kudlna.fano` from the simulated gate impedance.
+For the present gate (about 36 ohm and Q_BP 3) the Norton transformer that would bring Fano's
+source level to 50 ohm needs a shunt inductor far beyond the 0402 range, so the committed network
+has none and its worst S11 carries the small mismatch (`doc/note_match_norton.rst`).
 
 ```
  module (off-chip)              pad   kudlna macro, VDD 1.62-1.98 V
