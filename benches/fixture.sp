@@ -20,18 +20,23 @@ cout IREF 0 1p
 rout SOURCE PIN 1k
 .ends driver
 
-* static pins: EN high and TRIM at .param code
-.subckt static_pins EN TRIM3 TRIM2 TRIM1 TRIM0
-ven en 0 {vdd}
+* TRIM pins at .param code
+.subckt trim_pins TRIM3 TRIM2 TRIM1 TRIM0
 vtrim3 t3 0 {vdd*floor(code/8)}
 vtrim2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vtrim1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim0 t0 0 {vdd*(code-2*floor(code/2))}
-xen en EN driver
 xt3 t3 TRIM3 driver
 xt2 t2 TRIM2 driver
 xt1 t1 TRIM1 driver
 xt0 t0 TRIM0 driver
+.ends trim_pins
+
+* static pins: EN high and TRIM at .param code
+.subckt static_pins EN TRIM3 TRIM2 TRIM1 TRIM0
+ven en 0 {vdd}
+xen en EN driver
+xtrim TRIM3 TRIM2 TRIM1 TRIM0 trim_pins
 .ends static_pins
 
 * RFIN bond wire, pad and ESD clamp

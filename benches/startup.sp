@@ -8,14 +8,7 @@ xfeed board vdd_chip vdd_feed
 xiref iref iref_source
 ven en_source 0 pwl(0 0 1u 0 1.001u {vdd})
 xen en_source en driver
-vtrim3 t3_source 0 {vdd*floor(code/8)}
-vtrim2 t2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vtrim1 t1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vtrim0 t0_source 0 {vdd*(code-2*floor(code/2))}
-xt3 t3_source t3 driver
-xt2 t2_source t2 driver
-xt1 t1_source t1 driver
-xt0 t0_source t0 driver
+xtrim t3 t2 t1 t0 trim_pins
 rsrc mod 0 50
 xmatch mod rfin_board match_network
 xpad rfin_board rfin rfin_pad
