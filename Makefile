@@ -10,14 +10,18 @@ GATE_SIMS := build/signoff/kudlna.sim.gate/spec/gate
 all: build/match/match.sp
 
 # gate impedance of the amplifier at the three corners that the rounding weighs
-gate:
-	mkdir -p build/match
-	for corner in $(GATE_CORNERS); do \
-	  signoff sim $(CONFIG) gate --corner $$corner || exit 1; \
-	  cp $(GATE_SIMS)/$$corner/gate.csv build/match/gate_$$corner.csv || exit 1; \
-	done
+# signoff sim empties its one run folder each time, so the corners run one by one.
+.NOTPARALLEL:
+GATE_CSVS := $(foreach corner,$(GATE_CORNERS),build/match/gate_$(corner).csv)
 
-build/match/match.sp: gate kudlna/fano.py
+build/match/gate_%.csv: $(wildcard cells/*.sp) benches/gate.sp benches/fixture.sp kudlna/gate.py kudlna/fano.py $(CONFIG)
+	mkdir -p build/match
+	signoff sim $(CONFIG) gate --corner $*
+	cp $(GATE_SIMS)/$*/gate.csv $@
+
+gate: $(GATE_CSVS)
+
+build/match/match.sp: $(GATE_CSVS) kudlna/fano.py
 	$(PYTHON) -m kudlna.fano $(foreach corner,$(GATE_CORNERS),--gate $(corner)=build/match/gate_$(corner).csv) \
 	  --out build/match/match.sp | tee build/match/fano.log
 
