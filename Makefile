@@ -1,6 +1,10 @@
 # kudlna build and test
 
 PYTHON ?= python3
+
+# pipefail, so that a failing synthesis is not hidden behind tee
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/kudlna.toml
 GATE_CORNERS := tt ss_hot ff_cold
 GATE_SIMS := build/signoff/kudlna.sim.gate/spec/gate
