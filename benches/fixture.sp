@@ -39,13 +39,19 @@ xen en EN driver
 xtrim TRIM3 TRIM2 TRIM1 TRIM0 trim_pins
 .ends static_pins
 
-* RFIN bond wire, pad and ESD clamp
-* The 0.15 pF of pad and clamp sits on the chip side, so it is part of the
-* load that the module network matches.
-.subckt rfin_pad BOARD RFIN
+* RFIN pad: metal and ESD diodes to both rails, about 0.15 pF in all
+* The diodes also give RFIN its only DC path once the module has a series C.
+.subckt esd_pad RFIN VDD
+cpad RFIN 0 0.12p
+xdnw RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area=20 perim=18
+xdpw 0 RFIN sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=18
+.ends esd_pad
+
+* RFIN bond wire and pad, all on the chip side of the module network
+.subckt rfin_pad BOARD RFIN VDD
 lbond BOARD mid 1n
 rbond mid RFIN 0.1
-cpad RFIN 0 0.15p
+xesd RFIN VDD esd_pad
 .ends rfin_pad
 
 * mixer input

@@ -10,7 +10,7 @@ xfeed board vdd_chip vdd_feed
 xiref iref iref_source
 xpins en t3 t2 t1 t0 static_pins
 vin rfin_board 0 dc 0 ac 1
-xpad rfin_board rfin rfin_pad
+xpad rfin_board rfin vdd_chip rfin_pad
 xdut vdd_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
 xmix rfout mixer_load
 rport rfout 0 50

@@ -12,7 +12,7 @@ xiref1 iref1 iref_source
 xpins1 en1 t31 t21 t11 t01 static_pins
 rsrc1 mod1 0 50
 xmatch1 mod1 rfin_board1 match_network
-xpad1 rfin_board1 rfin1 rfin_pad
+xpad1 rfin_board1 rfin1 vdd1_chip rfin_pad
 xcore1 vdd1_chip 0 rfin1 rfout1 iref1 en1 t31 t21 t11 t01 fb1 g1 kudlna_core
 xmix1 rfout1 mixer_load
 rport1 rfout1 0 50
@@ -25,7 +25,7 @@ xiref2 iref2 iref_source
 xpins2 en2 t32 t22 t12 t02 static_pins
 rsrc2 mod2 0 50
 xmatch2 mod2 rfin_board2 match_network
-xpad2 rfin_board2 rfin2 rfin_pad
+xpad2 rfin_board2 rfin2 vdd2_chip rfin_pad
 xcore2 vdd2_chip 0 rfin2 rfout2 iref2 en2 t32 t22 t12 t02 fb2 g2 kudlna_core
 xmix2 rfout2 mixer_load
 rport2 rfout2 0 50

@@ -10,7 +10,7 @@ xpins en t3 t2 t1 t0 static_pins
 vsrc src 0 dc 0 ac 1
 rsrc src mod 50
 xmatch mod rfin_board match_network
-xpad rfin_board rfin rfin_pad
+xpad rfin_board rfin vdd_chip rfin_pad
 xdut vdd_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
 cmix rfout 0 250f
 rmix rfout 0 2k noisy=0

@@ -10,18 +10,18 @@ xiref1 iref1 iref_source
 xpins1 en1 t31 t21 t11 t01 static_pins
 vport1 mod 0 dc 0 ac 1 portnum 1 z0 50
 xmatch mod rfin_board match_network
-xpad1 rfin_board rfin1 rfin_pad
+xpad1 rfin_board rfin1 vdd1_chip rfin_pad
 xdut1 vdd1_chip 0 rfin1 rfout1 iref1 en1 t31 t21 t11 t01 kudlna
 xmix1 rfout1 mixer_load
 vport2 rfout1 0 dc 0 ac 0 portnum 2 z0 50
 
-* the core alone, port 3 on RFIN behind the pad capacitance
+* the core alone, port 3 on RFIN behind the pad
 vdd2 board2 0 {vdd}
 xfeed2 board2 vdd2_chip vdd_feed
 xiref2 iref2 iref_source
 xpins2 en2 t32 t22 t12 t02 static_pins
 vport3 rfin2 0 dc 0 ac 0 portnum 3 z0 50
-cpad2 rfin2 0 0.15p
+xesd2 rfin2 vdd2_chip esd_pad
 xdut2 vdd2_chip 0 rfin2 rfout2 iref2 en2 t32 t22 t12 t02 kudlna
 xmix2 rfout2 mixer_load
 vport4 rfout2 0 dc 0 ac 0 portnum 4 z0 50

@@ -11,7 +11,7 @@ xen en_source en driver
 xtrim t3 t2 t1 t0 trim_pins
 rsrc mod 0 50
 xmatch mod rfin_board match_network
-xpad rfin_board rfin rfin_pad
+xpad rfin_board rfin vdd_chip rfin_pad
 xdut vdd_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
 xmix rfout mixer_load
 

@@ -18,7 +18,8 @@ rls LS_R VSS 1.53
 lld VDD LD_R 14.5n
 rld LD_R LD 18.52
 
-* wire loads between blocks
+* wire loads between blocks and to the pads
+cw_rfin RFIN VSS 20f
 cw_ibias IBIAS VSS 30f
 cw_vb1 VB1 VSS 40f
 cw_vbc VBC VSS 40f

@@ -2,14 +2,20 @@
 
 .subckt lna_cascode RFIN VB1 VBC LS LD VDD VSS
 
-* input coupling and gate bias
-* 4.2 pF, 16 ohm at 2.44 GHz: every ohm of series reactance raises Q_BP once
-* the RFIN pad capacitance is across it
-xcblk RFIN G1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-* about 90 kohm (255 squares), so its noise stays under 0.1 dB; 0.4 us with Cblk
+* input coupling, six 30 um units, about 11 pF
+* The module carries a 7-10 pF share of the gate's series C for the Norton, so
+* Cblk is raised until the two in series give the C that the match was built on.
+* Bottom plates sit on RFIN, where their parasitic adds to the pad's rather
+* than to the gate's C.
+xcblk1 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblk2 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblk3 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblk4 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblk5 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcblk6 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* gate bias, about 90 kohm (255 squares), so its noise stays under 0.1 dB
 xrg VB1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
-cwire_rfin RFIN VSS 20f
-cwire_g1 G1 VSS 25f
 
 * input device: 60 fingers of 5 um at 13 uA/um, gm about 50 mS at 4.0 mA.
 * The width is set by the match, not by noise: 200 um left Q_BP near 5 at the
@@ -19,8 +25,6 @@ xm1 CAS G1 LS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
 * cascode: 40 fingers, Miller gain gm1/gm2 about 1.2 with less capacitance on CAS
 xm2 LD VBC CAS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 + ad=29 as=31 pd=12 ps=23
-cwire_cas CAS VSS 15f
-cwire_ld LD VSS 30f
 
 * cascode gate decap, 1 pF, a few ohm at RF
 xcvbc VBC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -29,14 +33,14 @@ xcvbc VBC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Cq couples the resistors to LD so that Mq sees Vgs = VBC, and it is tuned
 * out with the load coil. Mq in triode sets most of the load: its
 * resistance rises hot, slow and at low supply, as gm falls.
-* Cq 2.1 pF, 31 ohm at 2.44 GHz against the 215 ohm behind it
-xcq LD DEQ sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Cq 2.1 pF in two units, 31 ohm at 2.44 GHz against the 215 ohm behind it
+xcq1 LD DEQ sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xcq2 LD DEQ sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xrq DEQ VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2
 * Mq about 300 ohm in triode at Vgs = 1.8 V and Rq 740 ohm beside it; with the
 * coil's own loss the load is about 165 ohm at 2.44 GHz, for 23 dB in stage 1
 xmq DEQ VBC VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
-cwire_deq DEQ VSS 10f
 
 * supply decap, about 18 pF damped by 7 ohm against the 1 nH bond wire
 xcdd1 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30

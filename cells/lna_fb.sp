@@ -22,8 +22,10 @@ cwire_d D VSS 20f
 * It barely loads the drain at RF, where the 50 ohm port and mixer set the gain.
 xrf D FB VSS sky130_fd_pr__res_high_po w=1.41 l=6.3
 
-* output coupling into the mixer, 13 ohm at 2.44 GHz
-xco D OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* output coupling into the mixer, 5 pF in three units, 13 ohm at 2.44 GHz
+xco1 D OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xco2 D OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xco3 D OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 cwire_out OUT VSS 20f
 
 .ends lna_fb
