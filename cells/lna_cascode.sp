@@ -14,8 +14,10 @@ xcblk4 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcblk5 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcblk6 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* gate bias, about 90 kohm (255 squares), so its noise stays under 0.1 dB
-xrg VB1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+* gate bias, about 100 kohm, so its noise stays under 0.1 dB
+* Resistors carry the names by width that Magic's generator draws and
+* extracts, so the schematic runs the same models as the layout.
+xrg VB1 G1 VSS sky130_fd_pr__res_high_po_0p35 l=90
 
 * input device: 60 fingers of 5 um at 13 uA/um, gm about 50 mS at 4.0 mA.
 * The width is set by the match, not by noise: 200 um left Q_BP near 5 at the
@@ -36,13 +38,15 @@ xcvbc VBC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Cq 2.1 pF in two units, 31 ohm at 2.44 GHz against the 215 ohm behind it
 xcq1 LD DEQ sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xcq2 LD DEQ sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
-xrq DEQ VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2
-* Mq about 300 ohm in triode at Vgs = 1.8 V and Rq 740 ohm beside it; with the
+xrq DEQ VSS VSS sky130_fd_pr__res_high_po_1p41 l=2
+* Mq about 300 ohm in triode at Vgs = 1.8 V and Rq 770 ohm beside it; with the
 * coil's own loss the load is about 165 ohm at 2.44 GHz, for 23 dB in stage 1
 xmq DEQ VBC VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* supply decap, about 18 pF damped by 7 ohm against the 1 nH bond wire
+* supply decap, about 18 pF damped by 16 ohm against the 1 nH bond wire
+* Rdd is l=0.51 because the generator draws l=0.5 as a 0.34 um body, under
+* the 0.35 um that Magic's rules ask of a high-po resistor.
 xcdd1 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdd2 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdd3 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -53,11 +57,11 @@ xcdd7 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdd8 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdd9 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdd10 VDD DD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrdd1 DD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdd2 DD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdd3 DD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdd4 DD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdd5 DD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdd6 DD VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrdd1 DD VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrdd2 DD VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrdd3 DD VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrdd4 DD VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrdd5 DD VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrdd6 DD VSS VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 
 .ends lna_cascode

@@ -1,0 +1,53 @@
+* lna_cascode alone: input impedance at the board side of the RFIN pad, and its bias
+.include fixture.sp
+
+vdd board 0 {vdd}
+xfeed board vdd_chip vdd_feed
+
+* 50 ohm source into the pad
+vsrc src 0 dc 0 ac 1
+rsrc src rfin_board 50
+xpad rfin_board rfin vdd_chip rfin_pad
+cw_rfin rfin 0 20f
+
+* stage 1 and its coils, as in cells/kudlna.sp
+xdut rfin vb1 vbc ls ld vdd_chip 0 lna_cascode
+lls ls ls_r 1.2n
+rls ls_r 0 1.53
+lld vdd_chip ld_r 14.5n
+rld ld_r ld 18.52
+
+* VB1 from lna_bias's replica, two of M1's fingers at 2.75 IBIAS of code 6
+ivb1 vdd_chip vb1 138u
+rvb1 vdd_chip vb1 10meg
+xnr vb1 vb1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xc1a vb1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1b vb1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+cw_vb1 vb1 0 40f
+
+* VBC at VDD through the bias switch
+rvbc vdd_chip vbc 1k
+cw_vbc vbc 0 40f
+
+* stage 2 input: its coupling MIM into the gain device's gate
+* The 1 Mohm only gives the gate node a DC path for the operating point.
+xcc ld g2 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+cg2 g2 0 60f
+rg2 g2 0 1meg
+cw_ld ld 0 25f
+
+.control
+op
+let ls_ma = 1000*i(lls)
+let vcas_v = v(xdut.cas)
+let vb1_v = v(vb1)
+print ls_ma vcas_v vb1_v
+
+* impedance seen from the board, fitted by kudlna.gate over 2.1-2.8 GHz
+ac lin 71 2.1g 2.8g
+let z_in = v(rfin_board)/((v(src) - v(rfin_board))/50)
+let re_ohm = real(z_in)
+let im_ohm = imag(z_in)
+wrdata gate_z.txt re_ohm im_ohm
+.endc
+.end

@@ -1,0 +1,259 @@
+# lna_cascode layout: first stage of kudlna (Magic, batch)
+
+# Cblk units, stacked in one column on the left edge
+set cblk_units 6
+
+load lna_cascode -silent
+snap internal
+
+proc um {value} { return [expr {round($value * 200)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc port_label {name index layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+}
+
+# Generate a device and move its bounding box to x, y (um); flip mirrors it left to right.
+proc place {name device x y params {flip 0}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$device $name {*}$params
+    select cell $name
+    if {$flip} { sideways }
+    move to [um $x]i [um $y]i
+    select clear
+}
+
+# 30 um MIM unit and its pitch in a column or row
+set mim_width 31.86
+set mim_height 30.4
+set mim_pitch_x 33.06
+set mim_pitch_y 32.8
+
+# ---- Cblk: bottom plates (met3) on RFIN at the left edge, top plates (met4) on G1 ----------
+
+# Flipped, so the bottom plate's met4 strip sits on the edge and the top plates face M1.
+for {set unit 0} {$unit < $cblk_units} {incr unit} {
+    set y [expr {$unit * $mim_pitch_y}]
+    place xcblk$unit sky130_fd_pr__cap_mim_m3_1 0 $y {w 30 l 30} 1
+    if {$unit > 0} {
+        rect metal3 0 [expr {$y - 2.5}] $mim_width [expr {$y + 0.1}]
+        rect metal4 1.855 [expr {$y - 2.8}] 31.465 [expr {$y + 0.4}]
+    }
+}
+set cblk_top [expr {($cblk_units - 1) * $mim_pitch_y + $mim_height}]
+
+# ---- M1 and M2 ----------------------------------------------------------------------------
+
+# The generator draws w per finger and contacts alternate fingers at the top and
+# at the bottom; both gate straps are joined at the two ends of each device.
+set x1 40.0
+set y1 9.0
+set x2 44.8
+set y2 16.2
+place xm1 sky130_fd_pr__nfet_01v8 $x1 $y1 {w 5 l 0.15 nf 60 guard 0}
+place xm2 sky130_fd_pr__nfet_01v8 $x2 $y2 {w 5 l 0.15 nf 40 guard 0}
+
+# gate straps and end bars
+foreach {x y fingers} [list $x1 $y1 60 $x2 $y2 40] {
+    set right [expr {$x + 0.48 * $fingers + 0.29}]
+    rect metal1 [expr {$x - 1.0}] [expr {$y - 0.4}] [expr {$right + 1.0}] [expr {$y + 0.28}]
+    rect metal1 [expr {$x - 1.0}] [expr {$y + 5.6}] [expr {$right + 1.0}] [expr {$y + 6.3}]
+    rect metal1 [expr {$x - 1.0}] [expr {$y - 0.4}] [expr {$x - 0.4}] [expr {$y + 6.3}]
+    rect metal1 [expr {$right + 0.4}] [expr {$y - 0.4}] [expr {$right + 1.0}] [expr {$y + 6.3}]
+}
+
+# Source stripes (even) meet a met2 bus over the lower half of the fingers, drain
+# stripes (odd) one over the upper half.
+foreach {x y fingers} [list $x1 $y1 60 $x2 $y2 40] {
+    for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
+        set left [expr {$x + 0.015 + 0.48 * $stripe}]
+        if {$stripe % 2 == 0} {
+            rect via1 $left [expr {$y + 0.55}] [expr {$left + 0.26}] [expr {$y + 2.55}]
+        } else {
+            rect via1 $left [expr {$y + 3.05}] [expr {$left + 0.26}] [expr {$y + 5.35}]
+        }
+    }
+}
+set m1_right [expr {$x1 + 29.09}]
+set m2_right [expr {$x2 + 19.49}]
+
+# LS: M1 sources straight down to a wide pad on the bottom edge
+rect metal2 $x1 0 $m1_right [expr {$y1 + 2.65}]
+rect via2 [expr {$x1 + 0.2}] 0.3 [expr {$m1_right - 0.2}] 4.7
+rect metal3 $x1 0 $m1_right 5.0
+
+# CAS: M1 drains and M2 sources in one met2 plate
+rect metal2 $x1 [expr {$y1 + 2.95}] $m1_right [expr {$y1 + 5.45}]
+rect metal2 $x2 [expr {$y1 + 2.95}] $m2_right [expr {$y2 + 2.65}]
+
+# LD: M2 drains up to met3, across to the LD pad and on to Cq in met4
+rect metal2 $x2 [expr {$y2 + 2.95}] $m2_right [expr {$y2 + 5.45}]
+rect metal2 46 [expr {$y2 + 2.95}] 62 29.5
+rect via2 46.2 26.4 61.8 29.3
+rect metal3 46 26.2 84 29.5
+rect metal3 76 0 84 29.5
+rect via3 76.2 25.6 83.8 27.4
+
+# ---- G1: gate bars to Cblk in met4 and to Rg in met2 -------------------------------------
+
+rect metal1 36.6 [expr {$y1 - 0.4}] [expr {$x1 - 0.4}] [expr {$y1 + 6.3}]
+rect via1 36.8 [expr {$y1 - 0.2}] 38.7 [expr {$y1 + 6.1}]
+rect metal2 36.7 6.95 38.9 [expr {$y1 + 6.2}]
+rect via2 36.85 [expr {$y1 + 0.1}] 38.75 [expr {$y1 + 5.9}]
+rect metal3 36.75 [expr {$y1}] 38.85 [expr {$y1 + 6.0}]
+rect via3 36.85 [expr {$y1 + 0.1}] 38.75 [expr {$y1 + 5.9}]
+rect metal4 30.5 [expr {$y1 - 0.4}] 39.3 [expr {$y1 + 6.3}]
+
+# Rg, 90 um straight up beside the Cblk column; its top end is VB1
+place xrg sky130_fd_pr__res_high_po_0p35 33.0 6.0 {w 0.35 l 90}
+rect metal1 33.7 6.86 34.3 8.965
+rect via1 33.75 7.0 34.25 8.8
+rect metal2 33.65 6.95 38.9 8.85
+
+# ---- substrate ring around M1 and M2, tied to VSS -----------------------------------------
+
+# Each side is a tap line as the generator draws its guard rings, with met1 over it.
+set ring_left 35.9
+set ring_right 73.5
+set ring_bottom 5.9
+set ring_top 25.3
+foreach {xa ya xb yb} [list \
+        $ring_left $ring_bottom $ring_right $ring_bottom \
+        $ring_left $ring_top $ring_right $ring_top \
+        $ring_left $ring_bottom $ring_left $ring_top \
+        $ring_right $ring_bottom $ring_right $ring_top] {
+    set ax [expr {$xa - 0.085}]
+    set ay [expr {$ya - 0.085}]
+    set bx [expr {$xb + 0.085}]
+    set by [expr {$yb + 0.085}]
+    set inset_x [expr {$ya == $yb ? 0.3 : 0}]
+    set inset_y [expr {$ya == $yb ? 0 : 0.3}]
+    rect locali $ax $ay $bx $by
+    rect psc [expr {$ax + $inset_x}] [expr {$ay + $inset_y}] [expr {$bx - $inset_x}] [expr {$by - $inset_y}]
+    rect psd $ax $ay $bx $by
+    rect mcon [expr {$ax + $inset_x}] [expr {$ay + $inset_y}] [expr {$bx - $inset_x}] [expr {$by - $inset_y}]
+    rect metal1 [expr {$ax - 0.165}] [expr {$ay - 0.165}] [expr {$bx + 0.165}] [expr {$by + 0.165}]
+}
+
+# VSS pad below the ring, and the VSS spine along the top of the ring
+rect metal1 35.65 4.5 39.0 6.15
+rect via1 36.1 4.6 38.9 6.0
+rect metal2 36.0 0 39.0 6.1
+rect metal1 36.0 25.05 73.75 29.5
+rect metal1 36.0 27.5 157.0 29.5
+
+# ---- VBC: M2 gate to the VBC column, Mq and Cvbc -----------------------------------------
+
+rect metal1 [expr {$m2_right + 0.4}] 16.0 72.2 18.0
+rect via1 71.0 16.1 72.0 17.9
+rect metal2 70.9 16.0 88.0 18.0
+rect metal2 86.0 0 88.0 31.5
+rect metal2 86.0 30.0 172.5 31.5
+
+# ---- Cq: top plates on LD, bottom plates on DEQ ----------------------------------------
+
+place xcq1 sky130_fd_pr__cap_mim_m3_1 90.0 2.0 {w 22.6 l 22.6}
+place xcq2 sky130_fd_pr__cap_mim_m3_1 115.66 2.0 {w 22.6 l 22.6}
+rect metal4 90.395 24.0 112.605 27.5
+rect metal4 116.055 24.0 138.265 27.5
+rect metal4 76.0 25.5 138.265 27.5
+rect metal3 114.3 2.0 115.8 25.0
+
+# DEQ to Rq and Mq
+rect metal3 139.9 7.9 146.2 12.1
+rect via2 144.3 8.1 146.0 11.9
+rect metal2 144.2 7.9 146.3 12.1
+place xrq sky130_fd_pr__res_high_po_1p41 147.0 3.0 {w 1.41 l 2}
+rect via1 147.95 8.0 149.1 9.8
+rect metal2 146.2 7.9 149.2 9.9
+place xmq sky130_fd_pr__nfet_01v8 151.0 3.0 {w 2.5 l 0.15 nf 1}
+rect via1 151.705 4.4 151.965 6.2
+rect metal2 148.5 4.4 151.965 6.2
+rect metal2 148.5 4.4 149.2 9.9
+
+# Mq source and Rq to VSS, Mq gate to VBC
+rect via1 152.145 4.4 152.405 6.2
+rect metal2 152.145 4.4 156.0 6.2
+rect metal1 147.88 1.0 149.19 5.965
+rect metal1 147.88 1.0 157.0 2.0
+rect via1 155.1 1.1 156.4 1.9
+rect metal2 155.0 1.0 156.5 29.5
+rect via1 155.1 27.6 156.4 29.4
+rect metal1 151.91 3.4 152.2 3.89
+rect metal1 151.78 6.71 152.34 7.9
+rect via1 151.81 7.2 152.31 7.8
+rect metal2 151.7 7.1 152.4 31.5
+
+# Cvbc: top plate on VBC, bottom plate on VSS
+place xcvbc sky130_fd_pr__cap_mim_m3_1 159.0 2.0 {w 22 l 22}
+rect metal3 155.0 3.0 159.5 10.0
+rect via2 155.1 3.1 156.4 9.9
+rect metal4 165.0 23.0 172.0 31.7
+rect metal3 165.0 29.7 172.0 31.7
+rect via2 165.2 30.05 171.8 31.45
+rect via3 165.2 29.9 171.8 31.5
+
+# ---- supply decap: ten 30 um units over the middle, damped by six Rdd to VSS -------------
+
+set cdd_units 10
+set cdd_columns 4
+set cdd_x 37.0
+set cdd_y 40.0
+for {set unit 0} {$unit < $cdd_units} {incr unit} {
+    set column [expr {$unit % $cdd_columns}]
+    set row [expr {$unit / $cdd_columns}]
+    set x [expr {$cdd_x + $column * $mim_pitch_x}]
+    set y [expr {$cdd_y + $row * $mim_pitch_y}]
+    place xcdd$unit sky130_fd_pr__cap_mim_m3_1 $x $y {w 30 l 30}
+    if {$row > 0} {
+        rect metal3 $x [expr {$y - 2.5}] [expr {$x + $mim_width}] [expr {$y + 0.1}]
+        rect metal4 [expr {$x + 0.395}] [expr {$y - 2.8}] [expr {$x + 30.005}] [expr {$y + 0.4}]
+    } else {
+        rect metal4 [expr {$x + 0.395}] 38.0 [expr {$x + 30.005}] [expr {$y + 0.6}]
+    }
+    if {$column > 0} {
+        rect metal3 [expr {$x - 1.36}] $y [expr {$x + 0.14}] [expr {$y + $mim_height}]
+    }
+}
+set cdd_top [expr {$cdd_y + (($cdd_units - 1) / $cdd_columns) * $mim_pitch_y + $mim_height}]
+
+# VDD bar under the array, out to the right edge
+set right_edge 182.86
+rect metal4 $cdd_x 36.5 $right_edge 38.5
+
+# Rdd: VSS ends on the spine, DD ends up to the array's bottom plates
+for {set unit 0} {$unit < 6} {incr unit} {
+    set x [expr {37.0 + 7.8 * $unit}]
+    place xrdd$unit sky130_fd_pr__res_high_po_5p73 $x 30.5 {w 5.73 l 0.51}
+    rect metal1 [expr {$x + 0.85}] 29.0 [expr {$x + 6.54}] 31.5
+    rect via1 [expr {$x + 1.0}] 34.0 [expr {$x + 6.4}] 35.8
+    rect metal2 [expr {$x + 0.9}] 33.9 [expr {$x + 6.5}] 35.9
+    rect via2 [expr {$x + 1.0}] 34.0 [expr {$x + 6.4}] 35.8
+    rect metal3 [expr {$x + 0.9}] 33.9 [expr {$x + 6.5}] [expr {$cdd_y + 0.5}]
+}
+
+# VB1 up to the top edge
+set top_edge [expr {max($cblk_top, $cdd_top)}]
+rect metal1 33.7 98.855 34.3 100.96
+rect via1 33.75 99.0 34.25 100.8
+rect metal2 33.4 98.9 34.6 $top_edge
+
+# ---- ports ------------------------------------------------------------------------------
+
+port_label RFIN 1 metal3 0 10.0 1.0 20.0
+port_label VB1 2 metal2 33.4 [expr {$top_edge - 1.0}] 34.6 $top_edge
+port_label VBC 3 metal2 86.0 0 88.0 1.0
+port_label LS 4 metal3 $x1 0 $m1_right 1.0
+port_label LD 5 metal3 76.0 0 84.0 1.0
+port_label VDD 6 metal4 [expr {$right_edge - 1.0}] 36.5 $right_edge 38.5
+port_label VSS 7 metal2 36.0 0 39.0 1.0
+
+select top cell
+gds write lna_cascode
+quit -noprompt
