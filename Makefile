@@ -9,7 +9,7 @@ CONFIG := signoff/kudlna.toml
 GATE_CORNERS := tt ss_hot ff_cold
 GATE_SIMS := build/signoff/kudlna.sim.gate/spec/gate
 
-.PHONY: all layout match gate test pytest signoff pending clean
+.PHONY: all layout pictures match gate test pytest signoff pending crossings clean
 
 all: layout build/match/match.sp
 
@@ -33,7 +33,7 @@ layout: $(foreach block,$(LAYOUT_BLOCKS),build/layout/$(block).gds)
 .NOTPARALLEL:
 GATE_CSVS := $(foreach corner,$(GATE_CORNERS),build/match/gate_$(corner).csv)
 
-build/match/gate_%.csv: $(wildcard cells/*.sp) benches/gate.sp benches/fixture.sp kudlna/gate.py $(CONFIG)
+build/match/gate_%.csv: $(wildcard cells/*.sp) build/layout/lna_cascode.gds benches/gate.sp benches/fixture.sp kudlna/gate.py $(CONFIG)
 	mkdir -p build/match
 	signoff sim $(CONFIG) gate --corner $*
 	cp $(GATE_SIMS)/$*/gate.csv $@
@@ -64,3 +64,36 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build
+
+# Crossings of the ranges, run once outside CI and recorded in doc/crossings.rst.
+# Supply and temperature reach a locked corner through --at; the passives need
+# corners of their own, so each gets a configuration in build/crossings that
+# adds one corner to signoff/kudlna.toml.
+CROSSING_BENCHES := gate dac startup loop trimmed
+CROSSING_CORNERS := ff_hot_high ss_cold_low ss_hot_low
+
+crossing_ff_hot_high := process = "ff"\nvdd = 1.62\ntemp = 85\nres = "high"\ncap = "high"
+crossing_ss_cold_low := process = "ss"\nvdd = 1.62\ntemp = -20\nres = "low"\ncap = "low"
+crossing_ss_hot_low := process = "ss"\nvdd = 1.62\ntemp = 85\nres = "low"\ncap = "low"
+
+build/crossings/%.toml: $(CONFIG)
+	mkdir -p build/crossings
+	printf 'include = "$(CONFIG)"\nname = "crossing_$*"\n\n[[corner]]\nname = "$*"\n$(crossing_$*)\n' > $@
+
+crossings: $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).toml)
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=1.98 --at iref_scale=0.8,1.0,1.2 --samples 0 \
+	    > build/crossings/ss_cold_1v98.$$bench.log 2>&1; \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim build/crossings/$$corner.toml $$bench --corner $$corner --at iref_scale=0.8,1.0,1.2 --samples 0 \
+	      > build/crossings/$$corner.$$bench.log 2>&1; \
+	  done; \
+	done
+	tail -n 3 build/crossings/*.log
+
+# layout pictures for the docs, committed; KLAYOUT_PYTHON must have the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+pictures: layout
+	for block in $(LAYOUT_BLOCKS); do \
+	  $(KLAYOUT_PYTHON) -m kudlna.layout_png build/layout/$$block.gds doc/layout_$$block.png || exit 1; \
+	done

@@ -19,6 +19,12 @@ xcblk6 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * extracts, so the schematic runs the same models as the layout.
 xrg VB1 G1 VSS sky130_fd_pr__res_high_po_0p35 l=90
 
+* RFIN bleed, about 20 kohm to VSS
+* With the module's series C the pad node would be held only by the pad's
+* diode leakage; this sets it at 0 V. It costs under 0.1 dB of NF, because
+* it sits across the gate's 40 ohm level.
+xrdc RFIN VSS VSS sky130_fd_pr__res_high_po_0p35 l=18
+
 * input device: 60 fingers of 5 um at 13 uA/um, gm about 50 mS at 4.0 mA.
 * The width is set by the match, not by noise: 200 um left Q_BP near 5 at the
 * board side of the pad, 300 um brings it to about 3.6 with Ls = 1.2 nH.

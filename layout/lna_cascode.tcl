@@ -116,6 +116,16 @@ rect metal1 33.7 6.86 34.3 8.965
 rect via1 33.75 7.0 34.25 8.8
 rect metal2 33.65 6.95 38.9 8.85
 
+# Rdc, 18 um beside the top Cblk unit: RFIN end to the bottom plates in met3,
+# VSS end down a met1 line to the spine above the ring
+place xrdc sky130_fd_pr__res_high_po_0p35 35.0 140.0 {w 0.35 l 18}
+rect metal1 35.7 161.125 36.3 167.0
+rect via1 35.75 165.5 36.25 166.5
+rect metal2 35.6 165.3 36.4 166.7
+rect via2 35.7 165.5 36.3 166.5
+rect metal3 28.0 165.2 36.5 166.8
+rect metal1 35.7 27.6 36.3 142.965
+
 # ---- substrate ring around M1 and M2, tied to VSS -----------------------------------------
 
 # Each side is a tap line as the generator draws its guard rings, with met1 over it.
