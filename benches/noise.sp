@@ -32,18 +32,16 @@ let nf_2g44_db = nf_db[8]
 print nf_max_db nf_2g44_db
 
 * contributions at 2.44 GHz, percent of the output noise power
+* Drawn blocks are renumbered on extraction, so only the source, the pad, the
+* coils and the schematic second stage are named. The rest is the module
+* network, the first stage and its bias.
 let total = onoise_spectrum[8]^2/100
 let pct_source = onoise_rsrc[8]^2/total
-let pct_m1 = onoise.m.xdut.xcore.xcas.xm1.msky130_fd_pr__nfet_01v8[8]^2/total
-let pct_m2 = onoise.m.xdut.xcore.xcas.xm2.msky130_fd_pr__nfet_01v8[8]^2/total
-let pct_rg = (onoise_r.xdut.xcore.xcas.xrg.rbody[8]^2+onoise_r.xdut.xcore.xcas.xrg.rhead[8]^2)/total
+let pct_pad = onoise_r.xpad.rbond[8]^2/total
 let pct_ls = onoise_r.xdut.xcore.rls[8]^2/total
 let pct_ld = onoise_r.xdut.xcore.rld[8]^2/total
-let pct_mq = onoise.m.xdut.xcore.xcas.xmq.msky130_fd_pr__nfet_01v8[8]^2/total
-let pct_rq = (onoise_r.xdut.xcore.xcas.xrq.rbody[8]^2+onoise_r.xdut.xcore.xcas.xrq.rhead[8]^2)/total
 let pct_stage2 = (onoise.m.xdut.xcore.xfb.xmn.msky130_fd_pr__nfet_01v8[8]^2+onoise.m.xdut.xcore.xfb.xmp.msky130_fd_pr__pfet_01v8[8]^2+onoise_r.xdut.xcore.xfb.xrf.rbody[8]^2+onoise_r.xdut.xcore.xfb.xrf.rhead[8]^2)/total
-let pct_pad = onoise_r.xpad.rbond[8]^2/total
-let pct_other = 100-pct_source-pct_m1-pct_m2-pct_rg-pct_ls-pct_ld-pct_mq-pct_rq-pct_stage2-pct_pad
-print pct_source pct_m1 pct_m2 pct_rg pct_ls pct_ld pct_mq pct_rq pct_stage2 pct_pad pct_other
+let pct_rest = 100-pct_source-pct_pad-pct_ls-pct_ld-pct_stage2
+print pct_source pct_pad pct_ls pct_ld pct_stage2 pct_rest
 .endc
 .end

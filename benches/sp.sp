@@ -44,8 +44,10 @@ let s21_stage1_db = db(2*v(xdut1.xcore.ld))
 let s21_stage2_db = db(v(rfout1)/v(xdut1.xcore.ld))
 print s21_stage1_db s21_stage2_db
 
-* gate drive of the load's compensation device, which must sit at VBC
-let mq_vgs_v = @m.xdut1.xcore.xcas.xmq.msky130_fd_pr__nfet_01v8[vgs]
+* gate drive of the load's compensation device, whose gate is VBC and source VSS
+* The drawn block's devices are renumbered on extraction, so this reads the net.
+op
+let mq_vgs_v = v(xdut1.xcore.vbc)
 print mq_vgs_v
 .endc
 .end

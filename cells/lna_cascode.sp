@@ -21,9 +21,16 @@ xrg VB1 G1 VSS sky130_fd_pr__res_high_po_0p35 l=90
 
 * RFIN bleed, about 20 kohm to VSS
 * With the module's series C the pad node would be held only by the pad's
-* diode leakage; this sets it at 0 V. It costs under 0.1 dB of NF, because
-* it sits across the gate's 40 ohm level.
+* diode leakage; this sets it at 0 V. Across the gate's 28 - j80 ohm it
+* costs about 0.06 dB of NF.
 xrdc RFIN VSS VSS sky130_fd_pr__res_high_po_0p35 l=18
+
+* input damping, 96 ohm and 55 fF from RFIN to VSS
+* Finger by finger, as extracted, M1's source node resonates with Ls near
+* 14 GHz and the input's real part goes to -0.5 ohm above it (mu -1.15).
+* Rs and Cs add about 2 mS there and 0.06 mS at 2.44 GHz, about 0.03 dB of NF.
+xrs RFIN RSN VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xcs RSN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * input device: 60 fingers of 5 um at 13 uA/um, gm about 50 mS at 4.0 mA.
 * The width is set by the match, not by noise: 200 um left Q_BP near 5 at the

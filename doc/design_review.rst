@@ -115,3 +115,72 @@ Second review
      - N0 = 18 of 24 units, which leaves about 10% at both ends of the IREF spread.
      - Own row trim_cover_mismatch (the trim search over 30 mismatch samples at tt and
        iref_scale 0.8, 1.0, 1.2).
+
+Review of the first landing
+---------------------------
+
+A reading of the first landing and of the layout and crossing plan gave seven more cases. The
+runs named below are those of ``signoff run`` on each configuration in ``signoff/``, unless a
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The committed network had no Norton, because the inductive Norton to 50 ohm needed a
+       67-318 nH shunt inductor for a 36 ohm gate.
+     - misses the specification
+     - A capacitive Norton turns an off-chip share of the gate's series C (7-10 pF tried),
+       with Cblk raised on chip to six 30 um units. ``kudlna.match`` prints N, N_max and every
+       part of each candidate (``doc/note_match_norton.rst``).
+     - ``tests/test_match.py`` (the committed network holds a Norton section); the
+       [[rebuilt]] check; rows s11_band and nf_band on the extracted core.
+   * - L2
+     - Input P1dB is about -31 dBm at tt, so the function rows' -30 dBm tone sits at the
+       1 dB point. Stage 2's 1.2 mA into about 48 ohm sets it.
+     - costs margin (no limit)
+     - None within the specification. lna_fb stays a schematic so that it can still change.
+     - No test yet. P1dB and IIP3 are to be measured as recorded make targets with the model
+       and the datasheet.
+   * - T1
+     - ``apply_norton`` scaled the turned capacitor the wrong way when stepping up, so the
+       input impedance came out 1.11-1.17 times the original instead of 1.25.
+     - blocks s11_band once used
+     - The turned part is scaled as the other parts are.
+     - ``tests/test_fano.py``: input impedance equals the ratio times the original's for
+       both kinds in both directions, and a hand value of the 7 pF step up. Both fail with the
+       old scaling.
+   * - T2
+     - With a series C on the module, RFIN has no DC path, so .sp and .noise stop and the
+       transients fall back to a transient operating point.
+     - voids every bench with the network
+     - The pad model holds kit ESD diodes to VDD and VSS beside 0.12 pF of metal. The diodes
+       alone left RFIN floating on their leakage, and the trim search stalled
+       (``doc/note_rfin_bleed.rst``), so lna_cascode has a 20 kohm bleed from RFIN to VSS.
+     - Every bench with the network at every corner in ``signoff run signoff/kudlna.toml``.
+   * - T3
+     - The MIM generator draws at most 30 x 30 um, so Cblk, Cq and Co were clamped and LVS
+       would fail.
+     - blocks lvs
+     - Every MIM is written as the units drawn: Cblk six 30 um units with the bottom plates
+       on RFIN, Cq two 22.6 um units, Co three 29 um units.
+     - lvs of ``signoff/lna_cascode.toml``; own row gate_q on the extracted cell.
+   * - T4
+     - Moving the gate to make a Norton practical costs Q_BP or gain.
+     - costs margin
+     - The gate is left as it is; the Norton turns the module's share of the series C.
+       Candidates are judged by their rounded parts.
+     - ``make match`` prints every candidate; ``tests/test_match.py``.
+   * - T5
+     - ``--at`` reaches only supply, temperature and parameters, one name at a time, so the
+       crossings of the passives need corners of their own.
+     - blocks the crossing runs
+     - ``make crossings`` adds one corner a crossing in a configuration of its own under
+       ``build/crossings``, and reaches ss at -20 C and 1.98 V through ``--at vdd=1.98``.
+     - The runs in ``doc/crossings.rst``.

@@ -397,7 +397,7 @@ def run(gate_files, out=None):
     _print_figure("gate_fit_rms_ohm", gate.rms_error_ohm)
     _print_figure("gate_q_bp", gate.q_bp)
 
-    candidates, plain = [], []
+    kinds = {"capacitive": [], "inductive": [], NO_NORTON: []}
     for order, norton, module_c in _candidate_settings():
         share = "" if module_c is None else f"_{module_c * 1e12:g}p"
         prefix = f"n{order}_{norton}{share}"
@@ -406,7 +406,7 @@ def run(gate_files, out=None):
         except ValueError as error:
             print(f"{prefix}: skipped, {error}")
             continue
-        (plain if norton == NO_NORTON else candidates).append(candidate)
+        kinds[norton].append(candidate)
         synthesis = candidate.synthesis
         _print_figure(f"{prefix}_q_bp", synthesis.q_bp)
         _print_figure(f"{prefix}_s11_fano_db", reflection_db(synthesis.fano.rho_max), 2)
@@ -419,12 +419,17 @@ def run(gate_files, out=None):
         _print_figure(f"{prefix}_loss_2g44_db", candidate.loss_2g44_db)
         _print_parts(prefix, candidate.rounded)
 
-    # A network without a Norton is taken only when no Norton fits 0402 parts. Its
-    # source stays at 50 ohm, and the mismatch is part of its worst S11.
-    if candidates:
-        chosen, rule = choose(candidates)
+    # Cblk is sized for a capacitive Norton on the module's share of the gate C,
+    # so an inductive Norton is taken only when no capacitive one fits 0402
+    # parts, and a network without a Norton only when no Norton fits. That one
+    # keeps its source at 50 ohm, and the mismatch is part of its worst S11.
+    if kinds["capacitive"]:
+        chosen, rule = choose(kinds["capacitive"])
+    elif kinds["inductive"]:
+        chosen, rule = choose(kinds["inductive"])
+        rule += ", from the inductive Nortons, since no capacitive Norton fits 0402 parts"
     else:
-        chosen, rule = choose(plain)
+        chosen, rule = choose(kinds[NO_NORTON])
         rule += ", from the networks without a Norton, since no Norton fits 0402 parts"
     synthesis = chosen.synthesis
     print(f"chosen: {chosen.name}, by {rule}")

@@ -126,6 +126,29 @@ rect via2 35.7 165.5 36.3 166.5
 rect metal3 28.0 165.2 36.5 166.8
 rect metal1 35.7 27.6 36.3 142.965
 
+# Rs and Cs, the input's damping from RFIN to VSS, in the free corner above the
+# decap: Rs's top contact on RFIN, its bottom contact up to Cs's top plate, and
+# Cs's bottom plate down to the VSS line of Rdc
+place xrs sky130_fd_pr__res_high_po_5p73 40.0 150.0 {w 5.73 l 0.51}
+rect metal3 36.0 165.2 45.0 166.8
+rect metal3 43.0 153.6 45.0 166.8
+rect metal2 43.0 153.6 45.0 155.4
+rect via1 43.2 153.8 44.8 155.2
+rect via2 43.2 153.8 44.8 155.2
+place xcs sky130_fd_pr__cap_mim_m3_1 50.0 149.0 {w 5 l 5}
+rect metal1 46.0 150.9 48.6 152.9
+rect via1 47.6 151.2 48.4 152.6
+rect metal2 47.4 151.0 48.6 152.8
+rect via2 47.6 151.2 48.4 152.6
+rect metal3 47.4 151.0 48.6 152.8
+rect via3 47.6 151.2 48.4 152.6
+rect metal4 47.4 151.0 50.8 152.8
+rect metal1 35.7 141.0 52.0 142.0
+rect via1 50.3 141.15 51.7 141.85
+rect metal2 50.1 140.9 51.9 142.1
+rect via2 50.3 141.15 51.7 141.85
+rect metal3 50.0 140.9 52.0 149.5
+
 # ---- substrate ring around M1 and M2, tied to VSS -----------------------------------------
 
 # Each side is a tap line as the generator draws its guard rings, with met1 over it.

@@ -269,24 +269,31 @@ def test_cli_writes_the_chosen_network(tmp_path):
         name, equals, value = line.partition(" = ")
         if equals:
             figures[name] = value
-    assert figures["order"] == "2"
-    assert figures["norton"] == "inductive"
+    assert figures["order"] == "3"
+    assert figures["norton"] == "capacitive"
     assert float(figures["norton_n_max"]) > float(figures["norton_n"]) > 1
-    assert float(figures["q_bp"]) == pytest.approx(1 / (OMEGA_0 * 18 * 0.8e-12), abs=0.001)
+    module_c = float(figures["module_c_pf"]) * 1e-12
+    total_c = 1 / (1 / 0.8e-12 + 1 / module_c)
+    assert float(figures["q_bp"]) == pytest.approx(1 / (OMEGA_0 * 18 * total_c), abs=0.001)
     assert float(figures["s11_rounded_worst_db"]) <= -11
     assert 0.5 < float(figures["loss_db"]) < 2.0
-    assert "chosen: n2_inductive, by least loss" in first.stdout
     assert any(name.startswith("part_L") for name in figures)
 
-    # the chosen one has the least loss of those that reach -11 dB
+    # The chosen one has the least loss of the capacitive Nortons that reach
+    # -11 dB. Here the order-2 ones miss it, and the inductive one at order 2
+    # (-11.07 dB, 0.72 dB) would have less loss but is not of the preferred kind.
     within = {
         name[:-len("_s11_rounded_worst_db")]: float(value) for name, value in figures.items()
         if name.endswith("_s11_rounded_worst_db") and name.startswith("n")
-        and float(value) <= -11 and "_none" not in name
+        and float(value) <= -11 and "_capacitive" in name
     }
     losses = {name: float(figures[f"{name}_loss_db"]) for name in within}
     assert len(losses) > 2
-    assert min(losses, key=losses.get) == "n2_inductive"
+    chosen = next(line for line in first.stdout.splitlines() if line.startswith("chosen: "))
+    name = chosen.split()[1].rstrip(",")
+    assert name.startswith("n3_capacitive") and "by least loss" in chosen
+    assert losses[name] == min(losses.values())
+    assert float(figures["n2_inductive_loss_db"]) < losses[name]
     assert out.read_text().startswith(match.NETLIST_FIRST_LINE + "\n")
 
     # same inputs, same bytes
@@ -352,3 +359,21 @@ def test_cli_fails_when_every_candidate_is_skipped(tmp_path):
     result = run_cli(*[f"--gate={name}={path}" for name, path in files.items()])
     assert result.returncode != 0
     assert "no candidate network" in result.stderr
+
+
+def test_committed_network_holds_a_norton_of_0402_parts():
+    lines = (ROOT / "module" / "match.sp").read_text().splitlines()
+    assert lines[0] == match.NETLIST_FIRST_LINE
+    assert "Norton N" in lines[1]
+    assert "* Norton series capacitor" in lines
+    assert "* Norton shunt capacitor" in lines
+
+    units = {"n": 1e-9, "p": 1e-12}
+    parts = [line.split() for line in lines if line[:1] in ("L", "C")]
+    assert parts
+    for name, _, _, value in parts:
+        kind = name[0]
+        number = float(value[:-1]) * units[value[-1]]
+        assert 0 < number <= match.LARGEST_PART[kind]
+        steps = number / match.GRID[kind]
+        assert steps == pytest.approx(round(steps), abs=1e-6)
