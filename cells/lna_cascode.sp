@@ -14,10 +14,12 @@ xcblk4 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcblk5 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcblk6 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* gate bias, about 100 kohm, so its noise stays under 0.1 dB
+* gate bias, about 30 kohm
+* Rg and Cblk set the start-up: at 100 kohm the supply current took 9.5 us to
+* settle. Across the gate's 24 - j80 ohm, 30 kohm costs about 0.04 dB of NF.
 * Resistors carry the names by width that Magic's generator draws and
 * extracts, so the schematic runs the same models as the layout.
-xrg VB1 G1 VSS sky130_fd_pr__res_high_po_0p35 l=90
+xrg VB1 G1 VSS sky130_fd_pr__res_high_po_0p35 l=27
 
 * RFIN bleed, about 20 kohm to VSS
 * With the module's series C the pad node would be held only by the pad's

@@ -110,8 +110,10 @@ rect metal3 36.75 [expr {$y1}] 38.85 [expr {$y1 + 6.0}]
 rect via3 36.85 [expr {$y1 + 0.1}] 38.75 [expr {$y1 + 5.9}]
 rect metal4 30.5 [expr {$y1 - 0.4}] 39.3 [expr {$y1 + 6.3}]
 
-# Rg, 90 um straight up beside the Cblk column; its top end is VB1
-place xrg sky130_fd_pr__res_high_po_0p35 33.0 6.0 {w 0.35 l 90}
+# Rg, straight up beside the Cblk column; its top end is VB1
+set rg_length 27
+set rg_top [expr {6.0 + $rg_length + 5.55}]
+place xrg sky130_fd_pr__res_high_po_0p35 33.0 6.0 [list w 0.35 l $rg_length]
 rect metal1 33.7 6.86 34.3 8.965
 rect via1 33.75 7.0 34.25 8.8
 rect metal2 33.65 6.95 38.9 8.85
@@ -273,9 +275,9 @@ for {set unit 0} {$unit < 6} {incr unit} {
 
 # VB1 up to the top edge
 set top_edge [expr {max($cblk_top, $cdd_top)}]
-rect metal1 33.7 98.855 34.3 100.96
-rect via1 33.75 99.0 34.25 100.8
-rect metal2 33.4 98.9 34.6 $top_edge
+rect metal1 33.7 [expr {$rg_top - 2.695}] 34.3 [expr {$rg_top - 0.59}]
+rect via1 33.75 [expr {$rg_top - 2.55}] 34.25 [expr {$rg_top - 0.75}]
+rect metal2 33.4 [expr {$rg_top - 2.65}] 34.6 $top_edge
 
 # ---- ports ------------------------------------------------------------------------------
 
