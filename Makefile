@@ -68,13 +68,13 @@ clean:
 # Crossings of the ranges, run once outside CI and recorded in doc/crossings.rst.
 # Supply and temperature reach a locked corner through --at; the passives need
 # corners of their own, so each gets a configuration in build/crossings that
-# adds one corner to signoff/kudlna.toml.
+# adds one corner to signoff/kudlna.toml. ss_hot_low is kudlna.toml's fifth corner.
 CROSSING_BENCHES := gate dac startup loop trimmed
-CROSSING_CORNERS := ff_hot_high ss_cold_low ss_hot_low
+CROSSING_CORNERS := ff_hot_high ss_cold_low
+CROSSING_AT := --at iref_scale=0.8,1.0,1.2 --samples 0
 
 crossing_ff_hot_high := process = "ff"\nvdd = 1.62\ntemp = 85\nres = "high"\ncap = "high"
 crossing_ss_cold_low := process = "ss"\nvdd = 1.62\ntemp = -20\nres = "low"\ncap = "low"
-crossing_ss_hot_low := process = "ss"\nvdd = 1.62\ntemp = 85\nres = "low"\ncap = "low"
 
 build/crossings/%.toml: $(CONFIG)
 	mkdir -p build/crossings
@@ -82,10 +82,12 @@ build/crossings/%.toml: $(CONFIG)
 
 crossings: $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).toml)
 	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=1.98 --at iref_scale=0.8,1.0,1.2 --samples 0 \
+	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=1.98 $(CROSSING_AT) \
 	    > build/crossings/ss_cold_1v98.$$bench.log 2>&1; \
+	  signoff sim $(CONFIG) $$bench --corner ss_hot_low $(CROSSING_AT) \
+	    > build/crossings/ss_hot_low.$$bench.log 2>&1; \
 	  for corner in $(CROSSING_CORNERS); do \
-	    signoff sim build/crossings/$$corner.toml $$bench --corner $$corner --at iref_scale=0.8,1.0,1.2 --samples 0 \
+	    signoff sim build/crossings/$$corner.toml $$bench --corner $$corner $(CROSSING_AT) \
 	      > build/crossings/$$corner.$$bench.log 2>&1; \
 	  done; \
 	done

@@ -137,7 +137,7 @@ rect metal3 43.0 153.6 45.0 166.8
 rect metal2 43.0 153.6 45.0 155.4
 rect via1 43.2 153.8 44.8 155.2
 rect via2 43.2 153.8 44.8 155.2
-place xcs sky130_fd_pr__cap_mim_m3_1 50.0 149.0 {w 5 l 5}
+place xcs sky130_fd_pr__cap_mim_m3_1 50.0 149.0 {w 7 l 7}
 rect metal1 46.0 150.9 48.6 152.9
 rect via1 47.6 151.2 48.4 152.6
 rect metal2 47.4 151.0 48.6 152.8

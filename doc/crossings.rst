@@ -1,0 +1,102 @@
+Crossings of the ranges
+=======================
+
+The four locked corners pair slow silicon with low supply and fast silicon with high supply,
+and move the passives with the transistors. The crossings below pair them the other way. Each
+block's shortest bench and the trimmed bench were run once at each crossing, outside CI, by
+``make crossings`` (see the Makefile), at iref_scale 0.8, 1.0 and 1.2. The mismatch samples are
+off in these runs (``--samples 0``). Every run simulates the extracted lna_cascode, lna_bias and
+lna_trimdac and the schematic of lna_fb, with the module network committed at the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - How it is reached
+   * - ss, -20 C, 1.98 V, res and cap high
+     - ``signoff sim signoff/kudlna.toml BENCH --corner ss_cold --at vdd=1.98``
+   * - ff, 85 C, 1.62 V, res and cap high
+     - corner ff_hot_high in ``build/crossings/ff_hot_high.toml``
+   * - ss, -20 C, 1.62 V, res and cap low
+     - corner ss_cold_low in ``build/crossings/ss_cold_low.toml``
+   * - ss, 85 C, 1.62 V, res and cap low
+     - corner ss_hot_low, which the first round made the fifth corner of
+       ``signoff/kudlna.toml``
+
+The benches are gate (lna_cascode), dac (lna_trimdac), startup (lna_bias), loop (lna_fb) and
+trimmed (the whole amplifier after the production trim). Each figure is the worst over the
+three reference currents.
+
+First round
+-----------
+
+Run on 2026-12-24 on commit 9792179 (Rg 100 kohm, Cs 5 x 5 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Q_BP
+     - DAC step (uA)
+     - settle (us)
+     - PM (deg)
+     - S21 min (dB)
+     - S11 max (dB)
+     - NF max (dB)
+     - mu min
+     - tran gain (dB)
+     - trim error (%)
+   * - ss, -20 C, 1.98 V
+     - 3.32
+     - 148
+     - 9.09
+     - 57.6
+     - 15.10
+     - -16.19
+     - 1.89
+     - 1.100
+     - 14.35
+     - 1.65
+   * - ff, 85 C, 1.62 V, high
+     - 3.45
+     - 141
+     - 9.47
+     - 64.6
+     - 12.12
+     - -14.87
+     - 2.83
+     - 1.104
+     - 11.57
+     - 1.09
+   * - ss, -20 C, low
+     - 3.42
+     - 135
+     - 5.50
+     - 62.8
+     - 13.74
+     - -15.92
+     - 2.02
+     - **-1.066**
+     - 12.92
+     - 1.65
+   * - ss, 85 C, low
+     - 3.57
+     - 144
+     - 5.62
+     - 62.3
+     - 13.74
+     - -15.79
+     - 2.72
+     - **-1.113**
+     - 12.97
+     - 1.65
+
+Two things failed or came close:
+
+- mu fell to -1.07 and -1.11 with res and cap low. The core's input resistance went negative
+  near 17 GHz (-0.03 ohm), because Cs, the 5 x 5 um MIM of the input damping, is smaller there.
+  Cs went to 7 x 7 um, and the sp bench then gave mu 1.114 at ss, -20 C, low and 1.113 at ss,
+  85 C, low (``doc/note_input_stability.rst``).
+- Start-up took 9.1 us at ss, -20 C, 1.98 V and 9.5 us at ff, 85 C, high, against the 10 us
+  limit. Rg of 100 kohm with the 11 pF of Cblk settles slowly. Rg went to 30 kohm, and the
+  startup bench at ss_hot then gave 3.7 us on the schematic.
