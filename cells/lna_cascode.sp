@@ -27,12 +27,14 @@ xrg VB1 G1 VSS sky130_fd_pr__res_high_po_0p35 l=27
 * costs about 0.06 dB of NF.
 xrdc RFIN VSS VSS sky130_fd_pr__res_high_po_0p35 l=18
 
-* input damping, 96 ohm and 105 fF from RFIN to VSS
+* input damping, 48 ohm (two Rs in parallel) and 105 fF from RFIN to VSS
 * Finger by finger, as extracted, M1's source node resonates with Ls near
 * 14 GHz and the input's real part goes to -0.5 ohm above it (mu -1.15).
-* Rs and Cs add about 5 mS there and 0.2 mS at 2.44 GHz, about 0.07 dB of NF.
-* A 5 um Cs left mu at -1.1 at ss with res and cap low.
-xrs RFIN RSN VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+* A 5 um Cs left mu at -1.1 at ss with res and cap low. Below 1/(w Rs Cs) the
+* damping's conductance follows Rs, so halving Rs halves its cost in band
+* (about 0.12 mS, 0.15 dB of NF) and keeps about 4 mS near 17 GHz.
+xrs1 RFIN RSN VSS sky130_fd_pr__res_high_po_5p73 l=0.51
+xrs2 RFIN RSN VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 xcs RSN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * input device: 60 fingers of 5 um at 13 uA/um, gm about 50 mS at 4.0 mA.

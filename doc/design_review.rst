@@ -59,8 +59,13 @@ First review
    * - R7
      - A 10 kohm gate bias resistor costs 0.3-0.6 dB of noise figure.
      - costs margin
-     - Rg is 90 kohm of res_high_po.
-     - The noise bench prints Rg's share of the output noise (pct_rg).
+     - Rg is 30 kohm of res_high_po. It was 90-100 kohm until Cblk grew to 11 pF for the
+       Norton, when the supply current took up to 9.5 us to settle. The gate impedance at
+       G1 is now about 24 - j80 ohm rather than the case's 43.5 + j244, so 30 kohm costs
+       about 0.04 dB.
+     - The noise bench on the schematic at tt (``signoff sim signoff/kudlna.toml noise
+       --corner tt --schematic``): 2.17 dB with 100 kohm, 2.20 dB with 30 kohm. On the
+       extracted cell the devices are renumbered, so the bench no longer prints Rg's share.
    * - R8
      - The loop bench could not open the FB-to-G tie inside ``kudlna``.
      - costs margin
@@ -71,9 +76,9 @@ First review
      - costs margin
      - Leg switches drop at most 50 mV, DAC units run at low saturation voltage, p-channel
        diode at L 0.15 um.
-     - Row trim_cover at ss_cold (the search reaches 5.5 mA within 1.6%). The dac bench runs
-       at tt over mismatch only. The crossing runs at ss and -20 C are not run yet, and stand
-       in signoff/pending as crossing_runs.
+     - Row trim_cover at ss_cold. The dac bench runs at tt over mismatch in CI, and once at
+       ss at -20 C with 1.98 V and with res and cap low in the crossing runs
+       (``doc/crossings.rst``), where every step stayed above 130 uA.
 
 Second review
 -------------

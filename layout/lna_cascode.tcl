@@ -129,8 +129,8 @@ rect metal3 28.0 165.2 36.5 166.8
 rect metal1 35.7 27.6 36.3 142.965
 
 # Rs and Cs, the input's damping from RFIN to VSS, in the free corner above the
-# decap: Rs's top contact on RFIN, its bottom contact up to Cs's top plate, and
-# Cs's bottom plate down to the VSS line of Rdc
+# decap: the first Rs's top contact on RFIN, its bottom contact up to Cs's top
+# plate, and Cs's bottom plate down to the VSS line of Rdc
 place xrs sky130_fd_pr__res_high_po_5p73 40.0 150.0 {w 5.73 l 0.51}
 rect metal3 36.0 165.2 45.0 166.8
 rect metal3 43.0 153.6 45.0 166.8
@@ -146,6 +146,19 @@ rect metal3 47.4 151.0 48.6 152.8
 rect via3 47.6 151.2 48.4 152.6
 rect metal4 47.4 151.0 50.8 152.8
 rect metal1 35.7 141.0 52.0 142.0
+
+# second Rs above the first, bottom contact on RFIN, top contact to Cs's plate
+place xrs2 sky130_fd_pr__res_high_po_5p73 40.0 157.5 {w 5.73 l 0.51}
+rect metal2 43.0 158.4 45.0 160.4
+rect via1 43.2 158.6 44.8 160.2
+rect via2 43.2 158.6 44.8 160.2
+rect metal1 46.0 160.9 48.6 162.9
+rect via1 47.6 161.2 48.4 162.6
+rect metal2 47.4 161.0 48.6 162.8
+rect via2 47.6 161.2 48.4 162.6
+rect metal3 47.4 161.0 48.6 162.8
+rect via3 47.6 161.2 48.4 162.6
+rect metal4 47.4 151.0 48.6 162.8
 rect via1 50.3 141.15 51.7 141.85
 rect metal2 50.1 140.9 51.9 142.1
 rect via2 50.3 141.15 51.7 141.85
