@@ -91,7 +91,7 @@ Run on 2026-12-24 on commit 9792179 (Rg 100 kohm, Cs 5 x 5 um).
      - 12.97
      - 1.65
 
-Two things failed or came close:
+Two things failed or came close, and the fix of the first cost noise:
 
 - mu fell to -1.07 and -1.11 with res and cap low. The core's input resistance went negative
   near 17 GHz (-0.03 ohm), because Cs, the 5 x 5 um MIM of the input damping, is smaller there.
@@ -100,3 +100,79 @@ Two things failed or came close:
 - Start-up took 9.1 us at ss, -20 C, 1.98 V and 9.5 us at ff, 85 C, high, against the 10 us
   limit. Rg of 100 kohm with the 11 pF of Cblk settles slowly. Rg went to 30 kohm, and the
   startup bench at ss_hot then gave 3.7 us on the schematic.
+- With one 96 ohm Rs and the 7 um Cs, the full run gave 2.48 dB of NF at tt and 3.07 dB at
+  ss_hot, about 0.3 dB more than with the 5 um Cs. Two Rs in
+  parallel halve its conductance in band and keep about 4 mS near 17 GHz (second round).
+
+Second round
+------------
+
+Run on 2026-12-24 on commit 346d104 (Rg 30 kohm, Rs two 96 ohm resistors in parallel, Cs
+7 x 7 um), with ss, 85 C, low now the fifth corner of ``signoff/kudlna.toml``. Every figure is
+within its row's limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Q_BP
+     - DAC step (uA)
+     - settle (us)
+     - PM (deg)
+     - S21 min (dB)
+     - S11 max (dB)
+     - NF max (dB)
+     - mu min
+     - tran gain (dB)
+     - trim error (%)
+   * - ss, -20 C, 1.98 V
+     - 3.50
+     - 155
+     - 3.85
+     - 57.6
+     - 14.87
+     - -15.40
+     - 2.04
+     - 1.104
+     - 14.19
+     - 1.65
+   * - ff, 85 C, 1.62 V, high
+     - 3.61
+     - 145
+     - 3.97
+     - 64.6
+     - 11.91
+     - -13.99
+     - 3.02
+     - 1.105
+     - 11.39
+     - 1.09
+   * - ss, -20 C, low
+     - 3.59
+     - 135
+     - 2.41
+     - 62.8
+     - 13.58
+     - -15.03
+     - 2.13
+     - 1.116
+     - 12.80
+     - 1.65
+   * - ss, 85 C, low
+     - 3.73
+     - 144
+     - 2.42
+     - 62.3
+     - 13.59
+     - -14.99
+     - 2.85
+     - 1.115
+     - 12.85
+     - 1.65
+
+ss, 85 C, low is kept as a row through the fifth corner, so every locked row holds it in CI.
+ss, -20 C, low was mended by the same change and is not kept as a row, because signoff takes
+five corners at most; its mu (1.116) lies within 0.002 of the fifth corner's. The lowest gain of
+the crossings is at ff, 85 C, 1.62 V with res and cap high: 11.9 dB of S21 and 11.4 dB in the
+transient, 1.9 dB and 1.4 dB above the 10 dB limit. Its cause has not been analysed; it is
+listed here and not kept as a row.

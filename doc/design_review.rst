@@ -46,10 +46,12 @@ First review
      - Gain follows gm in both stages, so the spread is 2.9-3.6 dB against 3 dB.
      - likely blocks gain_spread_db
      - Stage 1's load is set by a triode device gated from VBC beside a res_high_po resistor.
-     - Goal gain_spread_db (1.13 dB after trim). The sp bench prints each stage's S21 at
-       2.44 GHz at every corner. At code 8 and nominal IREF stage 1 runs from 22.4 dB
-       (ff_cold) to 24.8 dB (ss_hot) and stage 2 from -6.4 dB to -8.6 dB, so the compensation
-       overshoots in stage 1 and offsets stage 2 rather than holding each stage to its budget.
+     - Goal gain_spread_db: 1.42 dB after trim on the extracted core with five corners
+       (commit 346d104), 1.13 dB on the first landing's schematic with four. The sp bench
+       prints each stage's S21 at 2.44 GHz at every corner. On the first landing's schematic,
+       at code 8 and nominal IREF, stage 1 ran from 22.4 dB (ff_cold) to 24.8 dB (ss_hot) and
+       stage 2 from -6.4 dB to -8.6 dB, so the compensation overshoots in stage 1 and offsets
+       stage 2 rather than holding each stage to its budget.
    * - R6
      - A failed meas in the trim search would keep the previous code's current.
      - blocks every trimmed row

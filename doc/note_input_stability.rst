@@ -24,10 +24,17 @@ makes the input's real part negative once that loss is gone.
 Fix
 ---
 
-A series Rs-Cs from RFIN to VSS (res_high_po 5.73 x 0.51 um, about 96 ohm, and a 5 x 5 um
-MIM, about 55 fF) adds about 2 mS of conductance at 15 GHz and 0.06 mS at 2.44 GHz. On the
-single-finger schematic it gave mu 1.129 at tt, 1.116 at ff_cold and 1.133 at ss_cold, and the
-noise bench at tt moved from 1.98 dB to 2.01 dB. This is the shunt-resistor stabilisation of
-"Microwave Amplifiers" (encyclopedia article), section Stability, placed where it costs the
-least noise. The damping was drawn beside the RFIN bleed, and ``signoff run
-signoff/lna_cascode.toml`` passed drc and lvs with it.
+A series Rs-Cs from RFIN to VSS damps the input above the band. The first cut (one
+res_high_po 5.73 x 0.51 um, about 96 ohm, and a 5 x 5 um MIM) gave mu 1.129 at tt on the
+single-finger schematic and moved the noise bench at tt from 1.98 dB to 2.01 dB, but the
+crossing runs left mu at -1.07 and -1.11 with res and cap low (``doc/crossings.rst``). Cs then
+went to 7 x 7 um (about 105 fF), which cost about 0.3 dB of NF in the full run, because with
+Rs of 96 ohm the damping already conducts 0.24 mS at 2.44 GHz. Below 1/(w Rs Cs) the
+conductance follows Rs, so Rs is now two such resistors in parallel (48 ohm). That keeps about
+4 mS near 17 GHz and 0.12 mS in band. This is the shunt-resistor stabilisation of "Microwave
+Amplifiers" (encyclopedia article), section Stability.
+
+In the full run on commit 346d104, mu was at least 1.106 at every corner and reference current,
+and the worst NF was 2.85 dB (ss_hot); in the crossing runs mu was at least 1.104. The damping
+is drawn beside the RFIN bleed, and ``signoff run signoff/lna_cascode.toml`` passes drc and
+lvs with it.

@@ -61,6 +61,16 @@ IREF, on the same netlists as the gate.
      - -15.4 dB, 0.65 dB
      - -16.7 dB, 2.20 dB, 14.14 dB; mu 1.10
 
-The third network is the one committed in ``module/match.sp``. On that gate an inductive Norton
-at order 2 would have 0.005 dB less loss and a 15.4 nH shunt inductor, and order 3 costs about
-0.6 dB more loss for 3 dB better S11. The capacitive one is kept, because Cblk is sized for it.
+   * - Extracted lna_cascode, Rg 30 kohm, Rs 48 ohm, Cs 7 um: 21.1 ohm, 0.925 pF, Q_BP 3.67
+       with the share
+     - order 2, capacitive, 10 pF share
+     - 1.274 (7.34)
+     - shunt 1.6 pF and 1.3 nH, series 7.8 pF, shunt 2.2 pF, series 4.3 nH
+     - -14.5 dB, 0.67 dB
+     - -15.7 dB, 2.34 dB, 13.96 dB; mu 1.11
+
+The fourth network is the one committed in ``module/match.sp``; its S11, NF and S21 come from
+the full ``signoff run signoff/kudlna.toml`` on commit 346d104, at tt and nominal IREF. On the
+third gate an inductive Norton at order 2 would have had 0.005 dB less loss and a 15.4 nH shunt
+inductor, and order 3 costs about 0.6 dB more loss for 3 dB better S11. The capacitive one is
+kept, because Cblk is sized for it.

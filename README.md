@@ -5,19 +5,21 @@ receiver of a wearable patient monitor's body-area radio. A cascode stage with i
 degeneration drives a resistive shunt-feedback second stage, which is loaded by the mixer input.
 A bias mirror sets both stages from a reference current, and a 4-bit DAC on that reference trims
 the supply current to 5.5 mA in production. The input match is an off-chip Fano-Chebyshev
-band-pass network on the module, synthesised by `kudlna.fano` from the simulated gate impedance.
-For the present gate (about 36 ohm and Q_BP 3) the Norton transformer that would bring Fano's
-source level to 50 ohm needs a shunt inductor far beyond the 0402 range, so the committed network
-has none and its worst S11 carries the small mismatch (`doc/note_match_norton.rst`).
+band-pass network on the module, synthesised by `kudlna.match` from the gate impedance of the
+extracted first stage. A capacitive Norton transformer in that network turns the module's share
+of the gate's series C (10 pF) and brings Fano's source level of about 31 ohm to 50 ohm
+(`doc/note_match_norton.rst`). The first stage, the bias mirror and the trim DAC are drawn in
+Magic; the second stage is still a schematic.
 
 ```
- module (off-chip)              pad   kudlna macro, VDD 1.62-1.98 V
- 50 ohm  +------------------+  1 nH  +----------------+ LD +------------------+ RFOUT
- source -| Fano-Chebyshev   |--------| lna_cascode    |----| lna_fb           |----> mixer
-         | band-pass match  |  RFIN  | Cblk, M1, M2,  |    | Cc, shunt-fb amp |      250 fF // 2 kohm
-         | module/match.sp  | 0.15pF | Rg, load de-Q  |    | Co               |
-         +------------------+        +--LS-------LD---+    +--G==FB---VBP-----+
-                                        |Ls 1.2 nH  |Ld 14.5 nH (Q 12, outside the core)
+ module (off-chip)                   pad   kudlna macro, VDD 1.62-1.98 V
+ 50 ohm  +-----------------------+  1 nH  +------------------+ LD +------------------+ RFOUT
+ source -| Fano-Chebyshev        |--------| lna_cascode      |----| lna_fb           |----> mixer
+         | band-pass, capacitive |  RFIN  | Cblk 11 pF, M1,  |    | Cc, shunt-fb amp |      250 fF // 2 kohm
+         | Norton, 0402 parts    | ESD,   | M2, Rg, de-Q,    |    | Co               |
+         | module/match.sp       | 0.12pF | Rs-Cs, Rdc       |    |                  |
+         +-----------------------+        +--LS---------LD---+    +--G==FB---VBP-----+
+                                             |Ls 1.2 nH   |Ld 14.5 nH (Q 12, outside the core)
  IREF -> lna_trimdac -- IBIAS --> lna_bias --VB1--> lna_cascode (M1 gate, through Rg)
  TRIM[3:0], EN ^                   EN ^    --VBC--> lna_cascode (cascode gate, load compensation)
                                            --VBP--> lna_fb (p-channel load)
@@ -25,94 +27,138 @@ has none and its worst S11 carries the small mismatch (`doc/note_match_norton.rs
 
 ## Results
 
-All figures below come from one `signoff run signoff/kudlna.toml` (signoff 1.6c) of the
-schematic with estimated wire loads, on 2026-12-23. No block is drawn yet, so nothing here is
-from an extracted layout. The verdict of that run is SIGNOFF OPEN, because the model row and the
-layouts are still on the pending list. "After trim" rows use the code that the production trim
-picks at 27 C and 1.8 V, over corners tt, ss_hot, ss_cold, ff_cold and IREF x0.8, x1.0, x1.2.
+Every figure below comes from one `signoff run signoff/kudlna.toml` (signoff 1.6c) on
+2026-12-24, on commit 346d104. Its verdict is SIGNOFF OPEN, because the model row, the model
+bench and fault, the datasheet and lna_fb's layout are still on the pending list. Every row
+simulates the extracted layouts of lna_cascode, lna_bias and lna_trimdac (capacitance only)
+and the schematic of lna_fb with its estimated wire loads, so the status column says
+"extracted core". "After trim" rows use the code that the production trim picks at 27 C and
+1.8 V, over the corners tt, ss_hot, ss_cold, ff_cold and ss_hot_low (ss, 1.62 V, 85 C, res and
+cap low, a crossing kept as a fifth corner) and IREF x0.8, x1.0, x1.2.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| gain_band: S21 over 2.36-2.5 GHz, after trim | >= 10 dB | 14.84 dB | tt, IREF x0.8 | met |
-| gain_2g44_low: S21 at 2.44 GHz, after trim | >= 10 dB | 15.07 dB | tt, IREF x0.8 | met |
-| gain_spread_db: spread of S21 at 2.44 GHz, after trim | <= 3 dB | 1.13 dB | over all | met |
-| gain_spread_untrimmed_db: the same at reset code 8 (printed) | none | 3.38 dB | over all | printed |
-| s11_band: S11 over the band, after trim | <= -8 dB | -15.74 dB | ss_hot, IREF x1.2 | met |
-| nf_band: noise figure over the band, after trim | <= 4.5 dB | 2.19 dB | ss_hot, IREF x1.2 | met |
-| mu_stability: mu over 0.1-20 GHz, module and bare core | >= 1 | 1.120 | ff_cold, IREF x1.2 | met |
-| dac_monotonic: least DAC step, 30 mismatch samples | >= 0 uA | 159 uA | tt, sample 5 | met |
-| idd_typical: supply current after trim | <= 11 mA | 5.62 mA | tt, IREF x1.2 | met |
-| trim_cover: trimmed current from 5.5 mA | <= 3 % | 2.06 % | ff_cold, IREF x1.2 | met |
+| gain_band: S21 over 2.36-2.5 GHz, after trim | >= 10 dB | 13.59 dB | ss_hot_low, IREF x0.8 | met, extracted core |
+| gain_2g44_low: S21 at 2.44 GHz, after trim | >= 10 dB | 13.81 dB | ss_hot_low, IREF x0.8 | met, extracted core |
+| gain_spread_db: spread of S21 at 2.44 GHz, after trim | <= 3 dB | 1.42 dB | over all | met, extracted core |
+| gain_spread_untrimmed_db: the same at reset code 8 (printed) | none | 3.89 dB | over all | printed |
+| s11_band: S11 over the band, after trim | <= -8 dB | -14.78 dB | ss_hot, IREF x0.8 | met, extracted core |
+| nf_band: noise figure over the band, after trim | <= 4.5 dB | 2.85 dB | ss_hot, IREF x0.8 | met, extracted core |
+| mu_stability: mu over 0.1-20 GHz, module and bare core | >= 1 | 1.106 | ff_cold, IREF x0.8 | met, extracted core |
+| dac_monotonic: least DAC step, 30 mismatch samples | >= 0 uA | 160 uA | tt, sample 24 | met, extracted core |
+| idd_typical: supply current after trim | <= 11 mA | 5.61 mA | tt, IREF x1.2 | met, extracted core |
+| trim_cover: trimmed current from 5.5 mA | <= 3 % | 1.65 % | ss_hot, IREF x1.2 | met, extracted core |
 | model_gain: model against transistors at 2.44 GHz | <= 0.5 dB | none | | pending (no model yet) |
-| function_typical: transient gain, -30 dBm tone | >= 10 dB | 13.92 dB | tt, IREF x0.8 | met |
-| function: the same at every corner | >= 10 dB | 13.71 dB | ff_cold, IREF x1.0 | met |
-| loop_margin: stage-2 loop phase margin | >= 45 deg | 57.3 deg | ss_hot | met |
-| startup: settling after EN rises | <= 10 us | 3.00 us | ss_hot, IREF x0.8 | met |
-| s11_band_stretch (stretch) | <= -12 dB | -15.74 dB | ss_hot, IREF x1.2 | met |
-| nf_typical_stretch (stretch) | <= 3 dB | 1.87 dB | tt | met |
+| function_typical: transient gain, -30 dBm tone | >= 10 dB | 13.25 dB | tt, IREF x0.8 | met, extracted core |
+| function: the same at every corner | >= 10 dB | 12.84 dB | ss_hot_low, IREF x0.8 | met, extracted core |
+| loop_margin: stage-2 loop phase margin | >= 45 deg | 57.5 deg | ss_hot | met, extracted core |
+| startup: settling after EN rises | <= 10 us | 3.90 us | ss_cold, IREF x0.8 | met, extracted core |
+| s11_band_stretch (stretch) | <= -12 dB | -14.78 dB | ss_hot, IREF x0.8 | met, extracted core |
+| nf_typical_stretch (stretch) | <= 3 dB | 2.34 dB | tt, IREF x0.8 | met, extracted core |
 
 The project adds rows of its own for cases found in design review:
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| gate_q: fitted Q_BP at the board side of the RFIN pad | <= 4.5 | 3.14 | ss_hot | met |
-| load_compensation_drive: Vgs of stage 1's compensation device | >= 1.5 V | 1.62 V | ss_hot | met |
-| trim_cover_mismatch: trim over 30 mismatch samples | <= 3 % | 2.87 % | tt, IREF x0.8, sample 27 | met |
+| gate_q: fitted Q_BP at the board side of the RFIN pad | <= 4.5 | 3.52 | ss_hot_low | met, extracted core |
+| load_compensation_drive: Vgs of stage 1's compensation device | >= 1.5 V | 1.62 V | ss_hot | met, extracted core |
+| trim_cover_mismatch: trim over 30 mismatch samples | <= 3 % | 2.17 % | tt, IREF x1.2, sample 19 | met, extracted core |
 
-The transient gain sits about 1.4 dB under the small-signal S21, because stage 2 starts to
-compress at a -30 dBm input. Two budgets of the plan are not met, though no limit rests on
-them. The bias block draws 0.25 mA against 0.2 mA (operating point of the schematic at tt and
-code 6, where the whole amplifier draws 5.36 mA). The trim range is tight at its ends, since
-ff_cold at IREF x1.2 trims to code 1 and ss at IREF x0.8 to code 14 in the run above.
+The transient gain sits about 1 dB under the small-signal S21, because stage 2 starts to
+compress at a -30 dBm input (finding L2 in `doc/design_review.rst`). Three budgets of the plan
+are not met, though no limit rests on them. The bias block draws about 0.27 mA against 0.2 mA
+(lna_bias's own bench, extracted, at tt). Settling after EN takes up to 3.9 us against the
+3 us budget. The trim range is tight at its ends, since ss_hot at IREF x0.8 trims to code
+14 and ff_cold at IREF x1.2 to code 0.
+
+## Drawn blocks
+
+Each drawn block has a Magic script in `layout/`, its own configuration of kind analog in
+`signoff/`, and a bench that holds the block alone, loaded by a model of its next stage. The
+figures come from one `signoff run` of each configuration on 2026-12-24, on commit 346d104, at
+tt, ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low), on
+the extracted netlist. The pictures are made by `make pictures`.
+
+| block | size (um) | drc, lvs, pex | own row | worst value |
+|---|---|---|---|---|
+| lna_cascode | 182.9 x 194.4 | pass | gate_q: Q_BP of the stage alone at the board side of the pad, <= 4.5 | 3.36 (ss_cold) |
+| lna_bias | 77.0 x 64.7 | pass | load2_current_ratio: stage-2 load current per IBIAS, 20.7-27.3 | 22.16 (ss_cold) |
+| lna_trimdac | 71.1 x 41.5 | pass | dac_step: least IBIAS step between codes, >= 1.04 uA | 1.93 uA (ss_cold) |
+
+| lna_cascode | lna_bias | lna_trimdac |
+|---|---|---|
+| ![lna_cascode](doc/layout_lna_cascode.png) | ![lna_bias](doc/layout_lna_bias.png) | ![lna_trimdac](doc/layout_lna_trimdac.png) |
+
+lna_cascode holds M1 (60 fingers of 5 um) with M2 beside it in one guard ring, the six Cblk
+units in a column on the RFIN edge, Rg, the load's de-Q and its triode compensation device,
+the supply decap, and two parts added on the extracted cell: a 20 kohm bleed that gives RFIN
+a DC level behind the module's series C (`doc/note_rfin_bleed.rst`), and a 48 ohm, 105 fF
+damping from RFIN to VSS that keeps the input's real part positive up to 20 GHz
+(`doc/note_input_stability.rst`). lna_trimdac holds its 57 units in one common-centroid array
+with a ring of dummies. lna_bias holds the p-channel mirror interdigitated in one row with end
+dummies. The extraction is capacitance only, so gate and wiring resistance are not simulated.
 
 ## Pins
 
 | pin | kind | function |
 |---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V |
-| RFIN | RF input | DC-blocked on chip; to the module network through the pad |
+| RFIN | RF input | DC-blocked on chip and held at 0 V by 20 kohm; to the module network through the pad |
 | RFOUT | RF output | DC-blocked on chip; to the mixer input |
 | IREF | current input | 50 uA into the pin, +-20 %; the pin stays below 0.9 V |
 | EN | digital input | 1 turns the amplifier on; CMOS levels at VDD |
-| TRIM3..TRIM0 | digital inputs | trim code, TRIM3 the MSB; reset code 8; 5.5 mA falls near code 6-7 at nominal IREF |
+| TRIM3..TRIM0 | digital inputs | trim code, TRIM3 the MSB; reset code 8; 5.5 mA falls near code 7 at nominal IREF |
 
-The IP has no logic. EN and TRIM are static pins decoded by transistor switches inside
-lna_trimdac and lna_bias, so the logic parts of the specification (the self-checking bench, the
-Icarus reset test, the OpenROAD flow and the logic fault) do not apply.
+The RFIN pad in the benches holds the pad's ESD diodes (kit diodes to VDD and VSS) beside
+0.12 pF of metal, behind a 1 nH bond wire. The IP has no logic. EN and TRIM are static pins
+decoded by transistor switches inside lna_trimdac and lna_bias, so the logic parts of the
+specification (the self-checking bench, the Icarus reset test, the OpenROAD flow and the logic
+fault) do not apply.
 
 ## Using it
 
-Two commands do everything on a fresh machine with the SKY130 PDK, ngspice and signoff:
+Two commands do everything on a fresh machine with the SKY130 PDK, ngspice, Magic, netgen,
+KLayout and signoff:
 
 ```
-make            # main job: gate simulations at tt, ss_hot, ff_cold, then the match synthesis into build/match/
+make            # main job: the three layouts, gate simulations at tt, ss_hot, ff_cold on the
+                # extracted lna_cascode, then the match synthesis into build/match/
 make test       # pytest, then signoff run on each configuration in signoff/, then the pending list
 ```
 
 `.ci/run` installs the Python packages and system tools first, then runs both. `make match`
 copies the synthesised network to `module/match.sp`, which must be done and committed whenever
 lna_cascode changes, since a [[rebuilt]] entry holds the committed file to the built one.
+`make pictures` renders the layout pictures in `doc/` with `$PYTHON_EXE` (a Python with the
+klayout module), and `make crossings` reruns the crossing record of `doc/crossings.rst`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine. It runs every bench
-at every corner, holds each figure to the locked limits in `signoff/kudlna.limits.toml`, and
-plants the faults in `tests/faults/`. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. Until then, every row or part that is not done stands in `signoff/pending`, which
-`make test` prints.
+at every corner, holds each figure to the locked limits in `signoff/kudlna.limits.toml`, checks
+each drawn block's DRC, LVS and extraction in its own configuration, and plants the faults in
+`tests/faults/`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Until
+then, every row or part that is not done stands in `signoff/pending`, which `make test` prints.
+
+| fault | slip | caught by |
+|---|---|---|
+| dac_msb_row | the DAC array's last row typed with its leg-2 and leg-3 units swapped | dac_monotonic |
+| stage2_rf_narrow | the stage-2 feedback resistor written at 0.35 um instead of 1.41 um | loop_margin |
+| trimdac_msb_unit | one MSB unit of the DAC array typed as a leg-2 unit | lvs of lna_trimdac |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `kudlna.sp` is the top (kudlna_core and kudlna) |
-| module/ | the off-chip match network, generated by `kudlna.fano` |
-| benches/ | ngspice decks: sp, noise, rf_tran, startup, dac, loop, gate, trim, and the fixture |
-| kudlna/ | Python: match synthesis (fano), S-parameters and mu (rf), trim search (trim), trimmed bench (trimmed), gate fit (gate) |
-| signoff/ | configuration, locked limits copy, pending list |
+| layout/ | one Magic script a drawn block, run by `make layout` into build/layout/ |
+| module/ | the off-chip match network, generated by `kudlna.match` |
+| benches/ | ngspice decks: sp, noise, rf_tran, startup, dac, loop, gate, trim, the fixture, and one deck a drawn block |
+| kudlna/ | Python: Fano-Chebyshev equations and Norton (fano), module parts, rounding and netlist (match), gate fit (gate), S-parameters and mu (rf), trim search (trim), trimmed bench (trimmed), layout pictures (layout_png) |
+| signoff/ | configurations, locked limits copy, pending list |
 | tests/ | pytest, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review table and notes on each design failure |
+| doc/ | design review table, crossing record, notes on each design failure, layout pictures |
 
 The match synthesis follows T. R. Apel, "GaAs FET Amplifier and MMIC Design Techniques",
-sections 8.3 and 8.4, and the stability factors follow "Microwave Amplifiers" (encyclopedia
-article), section Stability.
+sections 8.3 and 8.4, and the stability factors and the input damping follow "Microwave
+Amplifiers" (encyclopedia article), section Stability.
