@@ -26,14 +26,15 @@ build/layout/%.gds: layout/%.tcl
 	@grep -i "error" build/layout/$*.log | grep -v "^DRC" || true
 	test -s $@ || { echo "layout: $< wrote no GDS, see build/layout/$*.log" >&2; exit 1; }
 
-layout: $(foreach block,$(LAYOUT_BLOCKS),build/layout/$(block).gds)
+LAYOUTS := $(foreach block,$(LAYOUT_BLOCKS),build/layout/$(block).gds)
+layout: $(LAYOUTS)
 
 # gate impedance of the amplifier at the three corners that the rounding weighs
 # signoff sim empties its one run folder each time, so the corners run one by one.
 .NOTPARALLEL:
 GATE_CSVS := $(foreach corner,$(GATE_CORNERS),build/match/gate_$(corner).csv)
 
-build/match/gate_%.csv: $(wildcard cells/*.sp) build/layout/lna_cascode.gds benches/gate.sp benches/fixture.sp kudlna/gate.py $(CONFIG)
+build/match/gate_%.csv: $(wildcard cells/*.sp) $(LAYOUTS) benches/gate.sp benches/fixture.sp kudlna/gate.py $(CONFIG)
 	mkdir -p build/match
 	signoff sim $(CONFIG) gate --corner $*
 	cp $(GATE_SIMS)/$*/gate.csv $@
