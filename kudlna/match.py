@@ -248,6 +248,11 @@ def check_part_range(elements):
             )
 
 
+def candidate_name(order, norton, module_c=None):
+    share = "" if module_c is None else f"_{module_c * 1e12:g}p"
+    return f"n{order}_{norton}{share}"
+
+
 def evaluate_candidate(gate, gate_models, order, norton, module_c=None):
     synthesis = synthesize(gate, order, norton, module_c=module_c)
     rounded = round_network(synthesis.elements, gate_models)
@@ -258,9 +263,8 @@ def evaluate_candidate(gate, gate_models, order, norton, module_c=None):
     freq_hz = np.linspace(*OPERATING_BAND_HZ, SWEEP_POINTS)
     loss = dissipation_loss_db(rounded, gate.impedance(freq_hz), freq_hz)
     loss_2g44 = dissipation_loss_db(rounded, gate.impedance([REPORT_HZ]), [REPORT_HZ])
-    share = "" if module_c is None else f"_{module_c * 1e12:g}p"
     return Candidate(
-        name=f"n{order}_{norton}{share}",
+        name=candidate_name(order, norton, module_c),
         synthesis=synthesis,
         rounded=rounded,
         s11_rounded_worst_db=s11_worst,
@@ -287,6 +291,16 @@ def choose(candidates, goal_db=S11_GOAL_DB):
 
 # Netlist
 
+def module_parts(elements):
+    """Off-chip parts from MOD to RFIN, each with its netlist name (L1, C1, ...)."""
+    counts = {"L": 0, "C": 0}
+    named = []
+    for element in reversed([e for e in elements if not e.on_chip and e.value > 0]):
+        counts[element.kind] += 1
+        named.append((f"{element.kind}{counts[element.kind]}", element))
+    return named
+
+
 def netlist(elements, comment=None):
     lines = [NETLIST_FIRST_LINE]
     if comment:
@@ -296,13 +310,9 @@ def netlist(elements, comment=None):
     # walk from MOD to RFIN, naming nodes as we go
     node = "MOD"
     node_count = 0
-    counts = {"L": 0, "C": 0}
     body = []
-    module = [e for e in elements if not e.on_chip and e.value > 0]
     previous = None
-    for element in reversed(module):
-        counts[element.kind] += 1
-        name = f"{element.kind}{counts[element.kind]}"
+    for name, element in module_parts(elements):
         inner = f"x{name}"
         if element.placement == "series":
             node_count += 1
@@ -377,10 +387,8 @@ def _candidate_settings():
 
 
 def _print_parts(prefix, elements):
-    counts = {"L": 0, "C": 0}
-    for element in reversed([e for e in elements if not e.on_chip and e.value > 0]):
-        counts[element.kind] += 1
-        name = f"{prefix}_{element.kind}{counts[element.kind]}"
+    for part, element in module_parts(elements):
+        name = f"{prefix}_{part}"
         unit = "nh" if element.kind == "L" else "pf"
         scale = 1e9 if element.kind == "L" else 1e12
         print(f"{name}_{unit} = {element.value * scale:.1f}  ({element.placement}, {element.label})")
@@ -399,8 +407,7 @@ def run(gate_files, out=None):
 
     kinds = {"capacitive": [], "inductive": [], NO_NORTON: []}
     for order, norton, module_c in _candidate_settings():
-        share = "" if module_c is None else f"_{module_c * 1e12:g}p"
-        prefix = f"n{order}_{norton}{share}"
+        prefix = candidate_name(order, norton, module_c)
         try:
             candidate = evaluate_candidate(gate, gate_models, order, norton, module_c)
         except ValueError as error:
