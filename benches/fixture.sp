@@ -40,7 +40,8 @@ xtrim TRIM3 TRIM2 TRIM1 TRIM0 trim_pins
 .ends static_pins
 
 * RFIN pad: metal and ESD diodes to both rails, about 0.15 pF in all
-* The diodes also give RFIN its only DC path once the module has a series C.
+* Behind the module's series C the diodes alone would hold RFIN only by their
+* leakage; lna_cascode's bleed resistor sets its DC level.
 .subckt esd_pad RFIN VDD
 cpad RFIN 0 0.12p
 xdnw RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area=20 perim=18
