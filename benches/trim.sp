@@ -1,4 +1,4 @@
-* kudlna supply current at every trim code, no RF, for the production trim
+* kudlna supply current at one trim code, no RF, for the production trim
 .include ../cells/kudlna.sp
 .include fixture.sp
 .include ../module/match.sp
@@ -13,19 +13,17 @@ xpad rfin_board rfin vdd_chip rfin_pad
 xdut vdd_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
 xmix rfout mixer_load
 
+* code as set in the deck's tail
+.csparam trim_code={code}
+
 .control
-* Each code starts from its own operating point, and the current is averaged
-* over a transient, since a failed operating point only shows there. The result
-* is set to -1 before its meas, so a failed meas reads -1 and never the
-* previous code's current.
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $code
-  reset
-  tran 1n 300n 0 2n
-  let supply_ma = -1000*i(vdd)
-  let idd_ma = -1
-  meas tran idd_ma avg supply_ma from=100n to=300n
-  echo "trim code $code current $&idd_ma mA"
-end
+* The current is averaged over a transient, since a failed operating point
+* only shows there. The result is set to -1 before its meas, so a failed meas
+* reads -1 and never some other current.
+tran 1n 300n 0 2n
+let supply_ma = -1000*i(vdd)
+let idd_ma = -1
+meas tran idd_ma avg supply_ma from=100n to=300n
+echo "trim code $&trim_code current $&idd_ma mA"
 .endc
 .end

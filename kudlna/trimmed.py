@@ -94,37 +94,32 @@ def figures(text, names, source):
 
 
 class NgspiceTester:
-    """Supply current of every code from one ngspice run at 27 C and 1.8 V, asked for code by code."""
+    """Supply current at 27 C and 1.8 V, one ngspice run for each code asked."""
 
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
         self.header, self.netlist = header, netlist
-        self.currents = None
 
-    def _run(self):
-        deck = self.folder / "trim.sp"
-        tail = header_params(self.header) + [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}"]
-        write_deck(deck, "kudlna trim search", self.header, self.netlist, deck_body(BENCHES / "trim.sp"), tail)
+    def __call__(self, code):
+        deck = self.folder / f"trim_code{code}.sp"
+        tail = header_params(self.header) + [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}", f".param code={code}"]
+        write_deck(deck, f"kudlna trim at code {code}", self.header, self.netlist, deck_body(BENCHES / "trim.sp"), tail)
         text = run_ngspice(deck)
-        currents = {}
+
+        answers = []
         for line in text.split("\n"):
             if not line.startswith("trim code"):
                 continue
             match = TRIM_LINE.match(line.strip())
-            if not match:
-                raise BenchError(f"{deck}: unreadable line {line!r}")
-            code, current = int(match[1]), float(match[2])
-            if code in currents:
-                raise BenchError(f"{deck}: code {code} measured twice")
-            currents[code] = current
-        self.currents = currents
-
-    def __call__(self, code):
-        if self.currents is None:
-            self._run()
-        if code not in self.currents:
-            raise BenchError(f"no current was printed for code {code}")
-        return code, self.currents[code]
+            try:
+                answers.append((int(match[1]), float(match[2])))
+            except (TypeError, ValueError):
+                raise BenchError(f"{deck}: unreadable line {line!r}") from None
+        if not answers:
+            raise BenchError(f"{deck}: no current was printed for code {code}")
+        if len(answers) > 1:
+            raise BenchError(f"{deck}: {len(answers)} currents were printed for code {code}")
+        return answers[0]
 
 
 def rf_decks(folder, header, netlist, code):
@@ -170,6 +165,7 @@ def main(argv=None):
         print(f"code = {result.code}")
         print(f"idd_trim_ma = {result.current_ma:.4f}")
         print(f"trim_error_pct = {abs(result.error_pct):.3f}")
+        print(f"trim_measurements = {result.measurements}")
         if args.trim_only:
             return 0
         for name, value in rf_decks(folder, header, netlist, result.code).items():

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -42,48 +43,143 @@ def test_figures_refuse_missing_or_failed(text, message):
         trimmed.figures(text, ["nf_max_db", "idd_ma"], "log")
 
 
-def fake_log(lines):
-    return "Circuit: kudlna trim search\n" + "\n".join(lines) + "\n"
+CURRENTS = {code: 4.3 + 0.2 * code for code in range(16)}
 
 
-def make_tester(monkeypatch, tmp_path, lines):
+def make_tester(monkeypatch, tmp_path, lines=None):
+    """NgspiceTester on a fake ngspice that prints lines[code] for the deck's code."""
+    if lines is None:
+        lines = {code: [f"trim code {code} current {current} mA"] for code, current in CURRENTS.items()}
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.62\n")
-    monkeypatch.setattr(trimmed, "run_ngspice", lambda deck, minutes=20: fake_log(lines))
-    return trimmed.NgspiceTester(tmp_path, header, tmp_path / "cells.spice")
+    runs = []
+
+    def fake_ngspice(deck, minutes=20):
+        code = int(re.findall(r"(?m)^\.param code=(\d+)$", Path(deck).read_text())[-1])
+        runs.append(code)
+        return "Circuit: kudlna trim\n" + "\n".join(lines[code]) + "\n"
+
+    monkeypatch.setattr(trimmed, "run_ngspice", fake_ngspice)
+    return trimmed.NgspiceTester(tmp_path, header, tmp_path / "cells.spice"), runs
 
 
-def test_tester_reads_every_code(monkeypatch, tmp_path):
-    currents = {code: 4.3 + 0.2 * code for code in range(16)}
-    tester = make_tester(monkeypatch, tmp_path, [f"trim code {c} current {i} mA" for c, i in currents.items()])
+def test_tester_runs_one_deck_per_code(monkeypatch, tmp_path):
+    tester, runs = make_tester(monkeypatch, tmp_path)
     result = trim.search(tester)
     assert result.code == 6
     assert result.current_ma == pytest.approx(5.5)
+    assert runs == [8, 4, 6, 5]
+    assert result.measurements == 4
+    assert sorted(path.name for path in tmp_path.glob("trim_code*.sp")) == [
+        "trim_code4.sp", "trim_code5.sp", "trim_code6.sp", "trim_code8.sp"]
+
+
+def test_deck_holds_one_code_after_the_trim_conditions(monkeypatch, tmp_path):
+    tester, _ = make_tester(monkeypatch, tmp_path)
+    assert tester(7) == (7, pytest.approx(5.7))
+    text = (tmp_path / "trim_code7.sp").read_text()
+    assert text.startswith("* kudlna trim at code 7\n")
+    assert "foreach" not in text
+    assert "alterparam" not in text
 
     # the trim deck appends the trim conditions after the corner's own
-    deck = (tmp_path / "trim.sp").read_text().split("\n")
+    deck = text.split("\n")
     assert deck.index(".temp 27") > deck.index(".param vdd=1.62")
     assert deck.index(".param vdd=1.8") > deck.index(".param vdd=1.62")
+    assert deck.index(".param code=7") > deck.index(".param vdd=1.8")
+    assert deck[-2:] == [".end", ""]
 
 
-def test_failed_code_reads_minus_one_and_stops_the_search(monkeypatch, tmp_path):
-    lines = [f"trim code {c} current {4.3 + 0.2 * c} mA" for c in range(16)]
-    lines[9] = "trim code 9 current -1 mA"
-    with pytest.raises(trim.TrimError, match="code 9"):
-        trim.search(make_tester(monkeypatch, tmp_path, lines))
+@pytest.mark.parametrize("code", [8, 4, 6, 5])
+def test_failed_code_reads_minus_one_and_stops_the_search(monkeypatch, tmp_path, code):
+    lines = {c: [f"trim code {c} current {i} mA"] for c, i in CURRENTS.items()}
+    lines[code] = [f"trim code {code} current -1 mA"]
+    tester, runs = make_tester(monkeypatch, tmp_path, lines)
+    with pytest.raises(trim.TrimError, match=f"code {code}: .*measurement failed"):
+        trim.search(tester)
+    assert runs[-1] == code
 
 
-def test_missing_code_stops_the_search(monkeypatch, tmp_path):
-    lines = [f"trim code {c} current {4.3 + 0.2 * c} mA" for c in range(16) if c != 12]
-    with pytest.raises(trim.TrimError, match="code 12"):
-        trim.search(make_tester(monkeypatch, tmp_path, lines))
+@pytest.mark.parametrize("code", [8, 4, 6, 5])
+def test_missing_code_stops_the_search(monkeypatch, tmp_path, code):
+    lines = {c: [f"trim code {c} current {i} mA"] for c, i in CURRENTS.items()}
+    lines[code] = ["meas tran idd_ma avg supply_ma failed!"]
+    tester, runs = make_tester(monkeypatch, tmp_path, lines)
+    with pytest.raises(trim.TrimError, match=f"no current was printed for code {code}"):
+        trim.search(tester)
+    assert runs[-1] == code
 
 
-def test_unreadable_trim_line_fails(monkeypatch, tmp_path):
-    lines = [f"trim code {c} current {4.3 + 0.2 * c} mA" for c in range(16)]
-    lines[3] = "trim code 3 current 5.2e-3mA"
-    with pytest.raises(trim.TrimError, match="unreadable"):
-        trim.search(make_tester(monkeypatch, tmp_path, lines))
+@pytest.mark.parametrize("line", ["trim code 4 current 5.2e-3mA", "trim code 4.0 current 5.1 mA",
+                                  "trim code 4 current five mA"])
+def test_unreadable_trim_line_fails(monkeypatch, tmp_path, line):
+    lines = {c: [f"trim code {c} current {i} mA"] for c, i in CURRENTS.items()}
+    lines[4] = [line]
+    tester, _ = make_tester(monkeypatch, tmp_path, lines)
+    with pytest.raises(trim.TrimError, match="code 4: .*unreadable"):
+        trim.search(tester)
+
+
+def test_two_currents_for_one_code_fail(monkeypatch, tmp_path):
+    lines = {c: [f"trim code {c} current {i} mA"] for c, i in CURRENTS.items()}
+    lines[4] = ["trim code 4 current 5.1 mA", "trim code 4 current 5.2 mA"]
+    tester, _ = make_tester(monkeypatch, tmp_path, lines)
+    with pytest.raises(trim.TrimError, match="2 currents were printed for code 4"):
+        trim.search(tester)
+
+
+def test_stale_current_stops_the_search(monkeypatch, tmp_path):
+    # code 6 prints code 4's current, the one measured just before
+    lines = {c: [f"trim code {c} current {i} mA"] for c, i in CURRENTS.items()}
+    lines[6] = [f"trim code 6 current {CURRENTS[4]} mA"]
+    tester, _ = make_tester(monkeypatch, tmp_path, lines)
+    with pytest.raises(trim.TrimError, match="code 6: .*stale"):
+        trim.search(tester)
+
+
+def test_deck_printing_another_code_stops_the_search(monkeypatch, tmp_path):
+    lines = {c: [f"trim code {c} current {i} mA"] for c, i in CURRENTS.items()}
+    lines[4] = [f"trim code 12 current {CURRENTS[4]} mA"]
+    tester, _ = make_tester(monkeypatch, tmp_path, lines)
+    with pytest.raises(trim.TrimError, match="code 4: tester ran code 12"):
+        trim.search(tester)
+
+
+def test_non_monotonic_currents_stop_the_search(monkeypatch, tmp_path):
+    lines = {c: [f"trim code {c} current {i} mA"] for c, i in CURRENTS.items()}
+    lines[4] = ["trim code 4 current 6.5 mA"]
+    tester, _ = make_tester(monkeypatch, tmp_path, lines)
+    with pytest.raises(trim.TrimError, match="codes 4 and 8: .*not monotonic"):
+        trim.search(tester)
+
+
+@pytest.mark.parametrize("trim_only", [True, False])
+def test_main_prints_the_number_of_measurements(monkeypatch, tmp_path, capsys, trim_only):
+    tester, runs = make_tester(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tester.header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tester.netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(trimmed, "rf_decks", lambda folder, header, netlist, code: {"nf_max_db": 2.0 + code})
+
+    assert trimmed.main(["--trim-only"] if trim_only else []) == 0
+    printed = capsys.readouterr().out.split("\n")
+    assert "code = 6" in printed
+    assert "idd_trim_ma = 5.5000" in printed
+    assert "trim_error_pct = 0.000" in printed
+    assert "trim_measurements = 4" in printed
+    assert ("nf_max_db = 8.0000" in printed) is not trim_only
+    assert runs == [8, 4, 6, 5]
+
+
+def test_main_fails_on_a_failed_code(monkeypatch, tmp_path, capsys):
+    lines = {c: [f"trim code {c} current {i} mA"] for c, i in CURRENTS.items()}
+    lines[6] = ["trim code 6 current -1 mA"]
+    tester, _ = make_tester(monkeypatch, tmp_path, lines)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tester.header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tester.netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert trimmed.main(["--trim-only"]) == 1
+    assert "code =" not in capsys.readouterr().out
 
 
 def test_main_outside_signoff_fails(monkeypatch):
