@@ -9,7 +9,7 @@ CONFIG := signoff/kudlna.toml
 GATE_CORNERS := tt ss_hot ff_cold
 GATE_SIMS := build/signoff/kudlna.sim.gate/spec/gate
 
-.PHONY: all layout pictures match gate test pytest signoff pending crossings clean
+.PHONY: all layout pictures match gate test pytest signoff pending crossings touchstone linearity clean datasheet
 
 all: layout build/match/match.sp
 
@@ -94,9 +94,58 @@ crossings: $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).toml)
 	done
 	tail -n 3 build/crossings/*.log
 
+# Touchstone files and linearity at the trimmed code, run once outside CI and
+# recorded. Their command benches are added to signoff/kudlna.toml in a
+# configuration of their own, so that their runs have folders of their own.
+RECORDS := build/records/kudlna_records.toml
+RECORD_RUNS := build/signoff/kudlna_records.sim
+RECORD_CORNERS := tt ss_hot ss_cold ff_cold ss_hot_low
+IIP3_CORNERS := tt ss_hot_low
+RECORD_AT := --at iref_scale=1.0
+RECORD_CELLS := cell = ["lna_trimdac", "lna_bias", "lna_cascode", "lna_fb"]
+comma := ,
+space := $(subst ,, )
+commas = $(subst $(space),$(comma),$(strip $(1)))
+
+$(RECORDS): $(CONFIG) Makefile
+	mkdir -p build/records
+	printf 'include = "$(CONFIG)"\nname = "kudlna_records"\n\n[[bench]]\nname = "touchstone"\ncommand = "python3 -m kudlna.touchstone"\n$(RECORD_CELLS)\n\n[[bench]]\nname = "linearity"\ncommand = "python3 -m kudlna.linearity run --iip3-corners $(call commas,$(IIP3_CORNERS))"\n$(RECORD_CELLS)\nminutes = 120\n' > $@
+
+# S-parameters at the trimmed code, one file a corner in build/touchstone
+touchstone: $(RECORDS)
+	mkdir -p build/touchstone
+	rm -f build/touchstone/kudlna_*.s2p
+	signoff sim -j 2 $(RECORDS) touchstone --corner $(call commas,$(RECORD_CORNERS)) $(RECORD_AT) \
+	  > build/touchstone/signoff.log 2>&1; status=$$?; \
+	for corner in $(RECORD_CORNERS); do \
+	  cp $(RECORD_RUNS).touchstone/spec/touchstone/$${corner}_iref_scale_1.0/touchstone.s2p \
+	    build/touchstone/kudlna_$$corner.s2p || status=1; \
+	done; \
+	tail -n 3 build/touchstone/signoff.log; exit $$status
+
+# input P1dB and IIP3 at the trimmed code, recorded in doc/linearity.csv
+# The two-tone corners go first, since they run longest. A corner whose run
+# fails gets failed rows in the record, so the table step and not signoff's
+# exit status decides whether the target fails.
+LINEARITY_CORNERS := $(IIP3_CORNERS) $(filter-out $(IIP3_CORNERS),$(RECORD_CORNERS))
+LINEARITY_SIM = signoff sim -j 2 $(RECORDS) linearity --corner $(call commas,$(LINEARITY_CORNERS)) $(RECORD_AT)
+linearity: $(RECORDS)
+	mkdir -p build/linearity
+	$(LINEARITY_SIM) > build/linearity/signoff.log 2>&1 || true
+	$(PYTHON) -m kudlna.linearity table --runs $(RECORD_RUNS).linearity/spec/linearity --suffix iref_scale_1.0 \
+	  --corners $(call commas,$(RECORD_CORNERS)) --iip3-corners $(call commas,$(IIP3_CORNERS)) \
+	  --command "make linearity ($(LINEARITY_SIM))" --out build/linearity/linearity.csv; status=$$?; \
+	cp build/linearity/linearity.csv doc/linearity.csv; exit $$status
+
 # layout pictures for the docs, committed; KLAYOUT_PYTHON must have the klayout module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 pictures: layout
 	for block in $(LAYOUT_BLOCKS); do \
 	  $(KLAYOUT_PYTHON) -m kudlna.layout_png build/layout/$$block.gds doc/layout_$$block.png || exit 1; \
 	done
+
+# datasheet from the last signoff run of kudlna.toml, committed; the block sizes
+# come from the GDS that each block's own run extracted, read with KLAYOUT_PYTHON
+datasheet:
+	$(KLAYOUT_PYTHON) -m kudlna.layout_size $(LAYOUT_BLOCKS) --out build/datasheet/layout_size.json
+	$(PYTHON) -m kudlna.datasheet --run build/signoff/kudlna --out doc

@@ -31,6 +31,11 @@ let nf_max_db = vecmax(nf_db)
 let nf_2g44_db = nf_db[8]
 print nf_max_db nf_2g44_db
 
+* NF over the band for the datasheet, columns frequency and nf_db under a header
+set wr_vecnames
+set wr_singlescale
+wrdata nf.csv nf_db
+
 * contributions at 2.44 GHz, percent of the output noise power
 * Drawn blocks are renumbered on extraction, so only the source, the pad, the
 * coils and the schematic second stage are named. The rest is the module
@@ -43,5 +48,13 @@ let pct_ld = onoise_r.xdut.xcore.rld[8]^2/total
 let pct_stage2 = (onoise.m.xdut.xcore.xfb.xmn.msky130_fd_pr__nfet_01v8[8]^2+onoise.m.xdut.xcore.xfb.xmp.msky130_fd_pr__pfet_01v8[8]^2+onoise_r.xdut.xcore.xfb.xrf.rbody[8]^2+onoise_r.xdut.xcore.xfb.xrf.rhead[8]^2)/total
 let pct_rest = 100-pct_source-pct_pad-pct_ls-pct_ld-pct_stage2
 print pct_source pct_pad pct_ls pct_ld pct_stage2 pct_rest
+
+* the same figure over 1.5-3.5 GHz for the datasheet, in a plot of its own
+noise v(rfout) vsrc lin 81 1.5g 3.5g 1
+setplot noise3
+let tsource = @rsrc[temp] + 273.15
+let n290 = 4*1.380649e-23*290*50
+let nf_db = 10*log10((inoise_spectrum^2 - 4*1.380649e-23*tsource*50 + n290)/n290)
+wrdata nf_wide.csv nf_db
 .endc
 .end

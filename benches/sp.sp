@@ -30,6 +30,8 @@ vport4 rfout2 0 dc 0 ac 0 portnum 4 z0 50
 let Rbase = 50
 sp lin 57 2.36g 2.5g 0
 wrs2p band.s2p
+sp lin 81 1.5g 3.5g 0
+wrs2p wide.s2p
 sp dec 40 0.1g 20g 0
 wrs2p module.s2p
 let S_1_1 = S_3_3

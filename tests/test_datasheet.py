@@ -1,0 +1,219 @@
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+import kudlna
+from kudlna import datasheet
+from kudlna.datasheet import DatasheetError, Point
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def config():
+    config = datasheet.read_config(CASES / "datasheet.toml")
+    datasheet.read_values(CASES / "datasheet_values.csv", config)
+    return config
+
+
+def rows(config):
+    return {row.name: row for row in config.rows}
+
+
+# the typical value sits between the extremes, which come in both orders in the file
+@pytest.mark.parametrize("name, expected", [
+    ("gain_band", (13.5, 14.0, 15.0)),
+    ("s11_band", (-16.0, -13.0, -12.0)),
+    ("loop_margin", (57.5, 61.0, 66.0)),
+])
+def test_min_typ_max(config, name, expected):
+    assert datasheet.summary(rows(config)[name]) == expected
+
+
+def test_sampled_row_has_no_typical(config):
+    assert datasheet.summary(rows(config)["dac_monotonic"]) == (160.0, None, 185.0)
+
+
+def test_row_without_values_is_empty(config):
+    assert datasheet.summary(rows(config)["model_gain"]) == (None, None, None)
+
+
+def test_worst_follows_the_limit(config):
+    assert datasheet.worst(rows(config)["gain_band"]).value == 13.5
+    assert datasheet.worst(rows(config)["s11_band"]).value == -12.0
+
+
+def test_worst_points_name_the_run_folders(config):
+    points = datasheet.worst_points(config)
+    folders = {point.folder(): reasons for point, reasons in points.items()}
+    assert folders == {
+        "ss_hot_iref_scale_1.2": ["least gain"],
+        "ss_hot_iref_scale_0.8": ["greatest S11", "greatest NF"],
+    }
+
+
+@pytest.mark.parametrize("where, folder", [
+    ("tt", "tt"),
+    ("ss_hot iref_scale=0.8", "ss_hot_iref_scale_0.8"),
+    ("tt iref_scale=1.2 sample 19", "tt_iref_scale_1.2_sample_19"),
+])
+def test_point_folder(where, folder):
+    assert Point.parse(where).folder() == folder
+
+
+def test_report_figure_must_be_the_worst(config):
+    row = rows(config)["gain_band"]
+    datasheet.check_worst(row, {"figures": {"spec.gain_band": 13.5}})
+    with pytest.raises(DatasheetError, match="gain_band"):
+        datasheet.check_worst(row, {"figures": {"spec.gain_band": 15.0}})
+
+
+def test_source_label(config):
+    assert datasheet.source_label(rows(config)["gain_band"], config) == "extracted core [1]"
+    assert datasheet.source_label(rows(config)["model_gain"], config) == "model"
+    assert "lna_fb" in datasheet.extraction_note(config)
+
+    config.drawn = {cell: "c" for cell in config.cells}
+    assert datasheet.source_label(rows(config)["gain_band"], config) == "extracted layout"
+    config.drawn = {}
+    assert datasheet.source_label(rows(config)["gain_band"], config) == "schematic"
+
+
+def test_row_status():
+    row = datasheet.Row("nf_band", "trimmed.nf_max_db", "")
+    report = {"checks": {"spec": {"items": [{"name": "nf_band", "status": "fail", "text": ""}], "notes": []}}}
+    assert datasheet.row_status(row, report, {}, "kudlna") == "unmet"
+    assert datasheet.row_status(row, report, {"kudlna:spec:nf_*": "open"}, "kudlna") == "pending"
+    report["checks"]["spec"]["items"][0]["status"] = "pass"
+    assert datasheet.row_status(row, report, {}, "kudlna") == "met"
+
+
+def test_stretch_rows_are_judged_on_their_values():
+    row = datasheet.Row("nf_typical_stretch", "trimmed.nf_max_db", "", maximum=3.0, stretch=True)
+    report = {"checks": {"spec": {"items": [], "notes": []}}}
+    row.values = [datasheet.Value(Point("tt"), 2.9, "dB"), datasheet.Value(Point("ss_hot"), 2.5, "dB")]
+    assert datasheet.row_status(row, report, {}, "kudlna") == "met (stretch)"
+    row.values.append(datasheet.Value(Point("ff_cold"), 3.1, "dB"))
+    assert datasheet.row_status(row, report, {}, "kudlna") == "unmet (stretch)"
+
+
+def test_garbled_values_fail(config):
+    with pytest.raises(DatasheetError, match="line 12"):
+        datasheet.read_values(CASES / "datasheet_values_garbled.csv", config)
+
+
+def test_values_with_a_wrong_header_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\ngain_band,13.5\n")
+    with pytest.raises(DatasheetError, match="header"):
+        datasheet.read_values(path)
+
+
+def test_values_with_an_unknown_row_fail(tmp_path, config):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nnokit_row,tt,1.0,dB,schematic\n")
+    with pytest.raises(DatasheetError, match="nokit_row"):
+        datasheet.read_values(path, config)
+
+
+def arguments(run, tmp_path):
+    return ["--run", str(run), "--out", str(tmp_path / "out"), "--config", str(CASES / "datasheet.toml"),
+            "--pending", str(tmp_path / "pending"), "--linearity", str(tmp_path / "linearity.csv"),
+            "--sizes", str(tmp_path / "sizes.json"), "--block-runs", str(tmp_path / "blocks")]
+
+
+def test_missing_inputs_are_named(tmp_path, capsys):
+    assert datasheet.main(arguments(tmp_path / "run", tmp_path)) == 1
+    error = capsys.readouterr().err
+    for name in ("report.json", "values.csv", "table.md", "pending", "linearity.csv", "sizes.json"):
+        assert name in error
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_curves_are_named(tmp_path, capsys):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_values.csv", run / "spec" / "values.csv")
+    assert datasheet.main(arguments(run, tmp_path)) == 1
+    error = capsys.readouterr().err
+    assert "trimmed/ss_hot_iref_scale_0.8/noise/nf.csv" in error
+    assert "trimmed/tt_iref_scale_1.0/sp/wide.s2p" in error
+
+
+def test_garbled_values_stop_the_generator(tmp_path, capsys):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_values_garbled.csv", run / "spec" / "values.csv")
+    for name in ("report.json", "spec/table.md"):
+        (run / name).write_text("{}")
+    assert datasheet.main(arguments(run, tmp_path)) == 1
+    assert "line 12" in capsys.readouterr().err
+
+
+def test_missing_model_is_named(monkeypatch):
+    monkeypatch.delattr(kudlna, "model", raising=False)
+    monkeypatch.setitem(sys.modules, "kudlna.model", None)
+    with pytest.raises(DatasheetError, match="evaluate"):
+        datasheet.load_model()
+
+
+def test_nf_columns(tmp_path):
+    path = tmp_path / "nf.csv"
+    path.write_text(" frequency  nf_db\n 2.36e9  2.2\n 2.5e9  2.4\n")
+    frequency, nf = datasheet.read_nf(path)
+    assert list(frequency) == [2.36e9, 2.5e9] and list(nf) == [2.2, 2.4]
+    path.write_text(" frequency  nf_db\n 2.36e9  2.2\n 2.5e9  nan\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_nf(path)
+    path.write_text(" frequency  nf_db\n 2.5e9  2.2\n 2.36e9  2.4\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_nf(path)
+
+
+LINEARITY = """\
+# generated by make linearity (kudlna/linearity.py), do not edit
+# date 2026-12-24, commit 310e390
+# command: make linearity
+corner,load,figure,value,unit,status,note
+tt,port_and_mixer,p1db_in_dbm,-21.3,dBm,measured,
+tt,mixer_alone,iip3_in_dbm,,dBm,failed,no compression within the sweep
+"""
+
+
+def test_linearity_reads_failures(tmp_path):
+    path = tmp_path / "linearity.csv"
+    path.write_text(LINEARITY)
+    meta, entries = datasheet.read_linearity(path)
+    assert meta == {"command": "make linearity", "date": "2026-12-24", "commit": "310e390"}
+    assert entries[0]["value"] == -21.3
+    assert entries[1]["value"] is None and entries[1]["note"] == "no compression within the sweep"
+
+
+@pytest.mark.parametrize("old, new", [
+    (",,dBm,failed,no compression within the sweep", ",-30,dBm,failed,no compression within the sweep"),
+    ("-21.3,dBm,measured", ",dBm,measured"),
+    ("# command: make linearity\n", ""),
+    ("p1db_in_dbm", "p1db_out_dbm"),
+])
+def test_linearity_refuses_garbled_rows(tmp_path, old, new):
+    path = tmp_path / "linearity.csv"
+    path.write_text(LINEARITY.replace(old, new))
+    with pytest.raises(DatasheetError):
+        datasheet.read_linearity(path)
+
+
+def test_sizes_held_to_the_block_area(tmp_path):
+    blocks = tmp_path / "blocks" / "lna_cascode"
+    blocks.mkdir(parents=True)
+    report = {"version": "x", "verdict": "PASS", "inputs": {}, "figures": {"lna_cascode.area_um2": 200.0},
+              "checks": {"spec": {"status": "pass"}, "drc": {"status": "pass"}}}
+    (blocks / "report.json").write_text(json.dumps(report))
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text(json.dumps({"lna_cascode": {"width_um": 10.0, "height_um": 20.0}}))
+    assert datasheet.read_sizes(sizes, ["lna_cascode"], tmp_path / "blocks")["lna_cascode"]["area_um2"] == 200.0
+    sizes.write_text(json.dumps({"lna_cascode": {"width_um": 20.0, "height_um": 20.0}}))
+    with pytest.raises(DatasheetError, match="lna_cascode"):
+        datasheet.read_sizes(sizes, ["lna_cascode"], tmp_path / "blocks")
