@@ -42,7 +42,7 @@ FLOOR_HZ = 2.44e9
 
 SMALL_SIGNAL_DBM = (-60, -50)
 SWEEP_DBM = tuple(range(-40, 1, 2))
-IIP3_DBM = (-60, -55, -50, -45, -40)
+IIP3_DBM = (-50, -45, -40)
 
 DROP_DB = 1.0
 FLAT_DB = 0.1
@@ -51,6 +51,10 @@ SETTLED_DB = 0.05
 EMF_TOLERANCE_DB = 0.02
 SLOPE_TOLERANCE = (0.05, 0.3)
 FLOOR_MARGIN_DB = 20
+# IM3 further than this below the tones is past what the 4 ps transient resolves: at
+# tt, 65 dB down, IM3 moved 2.8 dB between steps of 4, 2 and 1 ps, and 52 dB down
+# it moved 0.5 dB (doc/note_iip3_accuracy.rst).
+RESOLVED_DB = 60
 
 FIGURES = {"p1db_in_dbm": "dBm", "iip3_in_dbm": "dBm", "gain_db": "dB"}
 COLUMNS = ["corner", "load", "figure", "value", "unit", "status", "note"]
@@ -355,7 +359,7 @@ class Intercept:
 
 def clean_intercept(points):
     """IIP3 from the lowest level whose step to the next level shows slopes of 1 and 3
-    and whose products stand clear of the floor."""
+    and whose products stand clear of the floor and within what the transient resolves."""
     points = sorted(points, key=lambda point: point.level_dbm)
     if len(points) < 2:
         raise MeasureError(f"need at least 2 levels, got {len(points)}")
@@ -372,11 +376,19 @@ def clean_intercept(points):
         if clear < FLOOR_MARGIN_DB:
             reasons.append(f"{low.level_dbm:g} dBm: IM3 only {clear:.1f} dB over the floor")
             continue
+        below = max(np.mean(point.fundamental_db) - min(point.im3_db) for point in (low, high))
+        if below > RESOLVED_DB:
+            reasons.append(f"{low.level_dbm:g} dBm: IM3 {below:.1f} dB below the tones, past what the "
+                           f"transient resolves ({RESOLVED_DB} dB)")
+            continue
+        fundamental = float(np.mean(low.fundamental_db))
         if abs(fundamental_slope - 1) > SLOPE_TOLERANCE[0] or abs(im3_slope - 3) > SLOPE_TOLERANCE[1]:
-            reasons.append(f"{low.level_dbm:g} dBm: slopes {fundamental_slope:.2f} and {im3_slope:.2f}")
+            # the intercept that this level alone would give, for the record
+            alone = (f", alone {intercept_point(low.level_dbm, fundamental, max(low.im3_db)):.2f} dBm"
+                     if max(low.im3_db) < fundamental else "")
+            reasons.append(f"{low.level_dbm:g} dBm: slopes {fundamental_slope:.2f} and {im3_slope:.2f}{alone}")
             continue
 
-        fundamental = float(np.mean(low.fundamental_db))
         sides = tuple(intercept_point(low.level_dbm, fundamental, im3) for im3 in low.im3_db)
         iip3 = intercept_point(low.level_dbm, fundamental, max(low.im3_db))
         return Intercept(iip3, low.level_dbm, float(im3_slope), sides)

@@ -219,16 +219,26 @@ def test_cubic_iip3_from_two_tones():
 
 def test_intercept_refuses_products_in_the_floor():
     # 0.3 mV of white noise puts about 4 uV in each bin, within 20 dB of IM3 at -50 and -45 dBm
-    # (at -60 dBm the same noise already fails the settling check on the tones themselves)
     with pytest.raises(MeasureError, match="over the floor"):
-        linearity.clean_intercept(two_tone_points(IIP3_A3, levels=(-50, -45, -40), noise=3e-4))
+        linearity.clean_intercept(two_tone_points(IIP3_A3, noise=3e-4))
     with pytest.raises(MeasureError, match="over the floor"):
         linearity.clean_intercept(two_tone_points(0.0))
 
 
+def test_intercept_refuses_products_past_the_transient():
+    # a hundredth of the cubic term puts IM3 more than 60 dB below the tones at every level,
+    # clear of the noiseless floor but past what the transient resolves
+    with pytest.raises(MeasureError, match="past what the transient resolves") as refused:
+        linearity.clean_intercept(two_tone_points(IIP3_A3 / 100))
+    assert "over the floor" not in str(refused.value)
+    # the cubic itself is 58.6 dB down at -50 dBm and is taken there
+    assert linearity.clean_intercept(two_tone_points(IIP3_A3)).level_dbm == -50
+
+
 def test_intercept_refuses_a_compressed_pair():
-    # a pair 1 dB apart near the 1 dB point shows slopes far from 1 and 3
-    with pytest.raises(MeasureError, match="slopes"):
+    # a pair 1 dB apart near the 1 dB point shows slopes far from 1 and 3; the refusal still
+    # gives the intercept that the lower level alone would give
+    with pytest.raises(MeasureError, match=r"-31 dBm: slopes \S+ and \S+, alone -\d+\.\d\d dBm"):
         linearity.clean_intercept(two_tone_points(IIP3_A3, levels=(-31, -30)))
 
 
