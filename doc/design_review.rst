@@ -149,12 +149,16 @@ row says otherwise.
      - ``tests/test_match.py`` (the committed network holds a Norton section); the
        [[rebuilt]] check; rows s11_band and nf_band on the extracted core.
    * - L2
-     - Input P1dB is about -31 dBm at tt, so the function rows' -30 dBm tone sits at the
-       1 dB point. Stage 2's 1.2 mA into about 48 ohm sets it.
+     - Input P1dB is about -30 dBm at tt, so the function rows' -30 dBm tone sits at the
+       1 dB point. The plan put it down to stage 2's 1.2 mA into about 48 ohm, but the record
+       gives nearly the same P1dB into the mixer alone, whose swing is 9.4 dB larger, so the
+       output swing is not what sets it; where the amplifier compresses was not traced.
      - costs margin (no limit)
      - None within the specification. lna_fb stays a schematic so that it can still change.
-     - No test yet. P1dB and IIP3 are to be measured as recorded make targets with the model
-       and the datasheet.
+     - ``make linearity`` into ``doc/linearity.csv`` (commit abc7808): P1dB -29.65 dBm at tt
+       into the port and mixer, -29.82 dBm into the mixer alone, -31.05 dBm at worst
+       (ff_cold, mixer alone). IIP3 -19.53 dBm at tt into the mixer alone, failed at tt into
+       the port (no clean pair of levels, ``doc/note_iip3_accuracy.rst``).
    * - T1
      - ``apply_norton`` scaled the turned capacitor the wrong way when stepping up, so the
        input impedance came out 1.11-1.17 times the original instead of 1.25.
@@ -191,3 +195,29 @@ row says otherwise.
      - ``make crossings`` adds one corner a crossing in a configuration of its own under
        ``build/crossings``, and reaches ss at -20 C and 1.98 V through ``--at vdd=1.98``.
      - The runs in ``doc/crossings.rst``.
+   * - T6
+     - A binary search over the codes is right only on a monotonic DAC. A dip between two
+       codes that the search never measures picks a code up to one step from the nearest.
+     - blocks trim_cover on a non-monotonic part
+     - The search stops with an error when the codes that it measured are not strictly
+       rising, and dac_monotonic holds the whole curve in a 30-sample mismatch run.
+     - ``tests/test_trim.py``: the same code as a full scan on known curves, at most 6
+       measurements, five non-monotonic curves fail; trim_cover and trim_cover_mismatch.
+   * - T7
+     - The first IIP3 reading took its intercept from third-order products more than 60 dB
+       below the tones, which move by dB with the transient's time step, while the floor
+       read at 2.44 GHz did not show it.
+     - gives a wrong IIP3 in the linearity record (no limit)
+     - ``clean_intercept`` refuses a level whose IM3 lies more than 60 dB below the tones
+       (``doc/note_iip3_accuracy.rst``).
+     - ``tests/test_linearity.py``: a cubic with a hundredth of the distortion is refused at
+       every level; the time-step copies in the note.
+   * - M1
+     - Cascading the two stages' fitted 2-port Y left out the coupling through the shared
+       VDD node, and the model read 0.23 dB above the transistors at tt.
+     - costs model_gain margin
+     - The block deck's four drives give the 4-port Y, and the model carries the coupling
+       from LD to RFOUT as a parallel two-port fitted to its cross terms
+       (``doc/note_model_supply.rst``).
+     - model_gain at every corner in ``signoff run signoff/kudlna.toml``; the fault
+       load_coil_loss.

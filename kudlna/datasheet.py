@@ -766,6 +766,10 @@ DIAGRAM = """\
                                            --VBP--> lna_fb (p-channel load)"""
 
 
+def _offset(difference_db):
+    return f"{abs(difference_db):.2f} dB {'above' if difference_db >= 0 else 'below'}"
+
+
 def _join(names):
     names = list(names)
     return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
@@ -856,7 +860,8 @@ def render(data):
     add("| RFIN | RF input | from the module network through the pad; DC-blocked on chip and held at 0 V "
         "by 20 kohm | | | | |")
     add("| RFOUT | RF output | to the mixer input (250 fF // 2 kohm); DC-blocked on chip | | | | |")
-    add(f"| IREF | current input | reference current into the pin, which stays below 0.9 V "
+    add(f"| IREF | current input | reference current into the pin; the plan holds the pin at most 0.9 V, "
+        f"which these runs do not measure "
         f"| {number(IREF_UA * iref_low)} | {number(IREF_UA)} | {number(IREF_UA * iref_high)} | uA |")
     add("| EN | digital input | 1 turns the amplifier on; CMOS levels at VDD | | | | |")
     add(f"| TRIM3..TRIM0 | digital inputs | trim code, TRIM3 the MSB; reset code {RESET_CODE} "
@@ -941,7 +946,10 @@ def render(data):
     add("")
     add(f"S21 and NF at 2.44 GHz against temperature, from the model at {_join(data['model_corners'])} with each "
         f"corner's process, supply and passives and its trimmed code. The circles are the trimmed bench's "
-        f"transistor points at each corner's own temperature with IREF x1.0, from the {transistors}. {caption_run}")
+        f"transistor points at each corner's own temperature with IREF x1.0, from the {transistors}. "
+        + " ".join(f"At {corner} the model reads S21 {_offset(gain)} and NF {_offset(noise)} the transistors."
+                   for corner, gain, noise in data["temperature_errors"])
+        + f" {caption_run}")
     add("")
 
     meta, linearity = data["linearity"]
@@ -949,7 +957,9 @@ def render(data):
     add("")
     add(f"Input-referred 1 dB compression and third-order intercept at 2.44 GHz, recorded by "
         f"`{meta['command']}` on {meta['date']}" + (f" (commit {meta['commit']})" if meta.get("commit") else "")
-        + f" into {data['linearity_path']}. These runs are too long for the signoff run and are not part of it.")
+        + f" into {data['linearity_path']}. They are transient runs on the {transistors} at each corner's "
+        f"trimmed code with IREF x1.0; no linearity figure comes from the model. These runs are too long for "
+        f"the signoff run and are not part of it.")
     add("")
     add("| corner | load | P1dB in (dBm) | IIP3 in (dBm) | gain (dB) |")
     add("|---|---|---|---|---|")
@@ -1079,6 +1089,11 @@ def generate(args):
         figures = read_figures(curve_files(run, nominal(corner))["figures"])
         temp = next(entry["temp"] for entry in config.corners if entry["name"] == corner)
         temperature_points.append((corner, temp, figures["s21_2g44_db"], figures["nf_2g44_db"]))
+    # model minus transistors at each corner's own temperature, for the caption
+    temperature_errors = []
+    for corner, temp, gain, noise in temperature_points:
+        model_gain_db, model_nf_db = model_at_centre(model, parameters[corner], f"at {temp:g} C", temp_c=float(temp))
+        temperature_errors.append((corner, model_gain_db - gain, model_nf_db - noise))
     model_current, model_gain = model_trim(model, parameters[TYPICAL_CORNER])
     untrimmed = [value.value for value in rows["gain_2g44_untrimmed_low"].values if value.point == typical.point]
     if len(untrimmed) != 1:
@@ -1099,6 +1114,7 @@ def generate(args):
         "goals": goal_lines(config, report),
         "curves": curves,
         "model_corners": corners,
+        "temperature_errors": temperature_errors,
         "linearity": read_linearity(args.linearity),
         "linearity_path": args.linearity,
         "sizes": read_sizes(args.sizes, list(config.drawn), args.block_runs),

@@ -217,3 +217,9 @@ def test_sizes_held_to_the_block_area(tmp_path):
     sizes.write_text(json.dumps({"lna_cascode": {"width_um": 20.0, "height_um": 20.0}}))
     with pytest.raises(DatasheetError, match="lna_cascode"):
         datasheet.read_sizes(sizes, ["lna_cascode"], tmp_path / "blocks")
+
+
+def test_model_offset_words():
+    # the caption gives model minus transistors, so a negative difference reads below
+    assert datasheet._offset(0.0512) == "0.05 dB above"
+    assert datasheet._offset(-0.138) == "0.14 dB below"

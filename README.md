@@ -28,8 +28,9 @@ Magic; the second stage is still a schematic.
 ## Results
 
 Every figure below comes from one `signoff run signoff/kudlna.toml` (signoff 1.6c) on
-2026-12-24, on commit 346d104. Its verdict is SIGNOFF OPEN, because the model row, the model
-bench and fault, the datasheet and lna_fb's layout are still on the pending list. Every row
+2026-12-24, on commit 806ac8c. Its verdict is SIGNOFF PASS; the one row open in
+`signoff/pending` is the project's own, lna_fb's layout, under which signoff judges nothing.
+`doc/datasheet.md` is generated from the same run. Every row
 simulates the extracted layouts of lna_cascode, lna_bias and lna_trimdac (capacitance only)
 and the schematic of lna_fb with its estimated wire loads, so the status column says
 "extracted core". "After trim" rows use the code that the production trim picks at 27 C and
@@ -48,7 +49,7 @@ cap low, a crossing kept as a fifth corner) and IREF x0.8, x1.0, x1.2.
 | dac_monotonic: least DAC step, 30 mismatch samples | >= 0 uA | 160 uA | tt, sample 24 | met, extracted core |
 | idd_typical: supply current after trim | <= 11 mA | 5.61 mA | tt, IREF x1.2 | met, extracted core |
 | trim_cover: trimmed current from 5.5 mA | <= 3 % | 1.65 % | ss_hot, IREF x1.2 | met, extracted core |
-| model_gain: model against transistors at 2.44 GHz | <= 0.5 dB | none | | pending (no model yet) |
+| model_gain: model against transistors at 2.44 GHz | <= 0.5 dB | 0.056 dB | ss_hot | met, model against extracted core |
 | function_typical: transient gain, -30 dBm tone | >= 10 dB | 13.25 dB | tt, IREF x0.8 | met, extracted core |
 | function: the same at every corner | >= 10 dB | 12.84 dB | ss_hot_low, IREF x0.8 | met, extracted core |
 | loop_margin: stage-2 loop phase margin | >= 45 deg | 57.5 deg | ss_hot | met, extracted core |
@@ -64,8 +65,14 @@ The project adds rows of its own for cases found in design review:
 | load_compensation_drive: Vgs of stage 1's compensation device | >= 1.5 V | 1.62 V | ss_hot | met, extracted core |
 | trim_cover_mismatch: trim over 30 mismatch samples | <= 3 % | 2.17 % | tt, IREF x1.2, sample 19 | met, extracted core |
 
-The transient gain sits about 1 dB under the small-signal S21, because stage 2 starts to
-compress at a -30 dBm input (finding L2 in `doc/design_review.rst`). Three budgets of the plan
+The transient gain sits about 1 dB under the small-signal S21, because the function rows'
+-30 dBm tone is at the input 1 dB compression point (finding L2 in `doc/design_review.rst`).
+`make linearity` recorded an input P1dB of -29.65 dBm at tt into the port and the mixer, and
+-31.05 dBm at worst (ff_cold, into the mixer alone), on the extracted core at the trimmed code
+(`doc/linearity.csv`, commit abc7808). IIP3 is -19.53 dBm at tt into the mixer alone and at
+ss_hot_low into the port; at tt into the port no pair of levels showed slopes of 1 and 3
+within what the transient resolves, so that figure stands in the record as failed, with
+-19.13 dBm from the -45 dBm level alone (`doc/note_iip3_accuracy.rst`). Three budgets of the plan
 are not met, though no limit rests on them. The bias block draws about 0.27 mA against 0.2 mA
 (lna_bias's own bench, extracted, at tt). Settling after EN takes up to 3.9 us against the
 3 us budget. The trim range is tight at its ends, since ss_hot at IREF x0.8 trims to code
@@ -75,7 +82,7 @@ are not met, though no limit rests on them. The bias block draws about 0.27 mA a
 
 Each drawn block has a Magic script in `layout/`, its own configuration of kind analog in
 `signoff/`, and a bench that holds the block alone, loaded by a model of its next stage. The
-figures come from one `signoff run` of each configuration on 2026-12-24, on commit 346d104, at
+figures come from one `signoff run` of each configuration on 2026-12-24, on commit 806ac8c, at
 tt, ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low), on
 the extracted netlist. The pictures are made by `make pictures`.
 
@@ -132,6 +139,31 @@ lna_cascode changes, since a [[rebuilt]] entry holds the committed file to the b
 `make pictures` renders the layout pictures in `doc/` with `$PYTHON_EXE` (a Python with the
 klayout module), and `make crossings` reruns the crossing record of `doc/crossings.rst`.
 
+Three more targets run outside CI, each on the extracted netlists at the trimmed code:
+
+| target | what it writes |
+|---|---|
+| `make touchstone` | `build/touchstone/kudlna_CORNER.s2p` for every corner (not committed) |
+| `make linearity` | input P1dB and IIP3 at 2.44 GHz into `doc/linearity.csv` (committed, with its command and date) |
+| `make datasheet` | `doc/datasheet.md` and its plots, from the last `signoff run signoff/kudlna.toml` and the model's parameters in that run |
+
+## The model and the production trim
+
+`kudlna.model` gives S21, S11 and the noise figure against frequency, supply, temperature and
+trim code as a chain of two-ports: the module network, the bond wire, stage 1, stage 2 with the
+coupling through the shared VDD node beside it, and the mixer model. Its parameters are fitted at
+every corner by the command bench `model` to block runs on the extracted netlists
+(`benches/model_blocks.sp`), and each gets a law in bias current, temperature and supply from three
+more runs a step away. The bench then compares the model's S21 at 2.44 GHz with the whole amplifier
+at the trimmed code, which is the row model_gain. `doc/model.rst` gives the equations, and
+`doc/note_model_supply.rst` the coupling that the first cut missed.
+
+The production trim (`kudlna.trim`) is a binary search for the first code whose supply current
+reaches 5.5 mA, which has then measured both neighbours of the crossing and takes the nearer. It
+needs at most 5 supply-current measurements for the 16 codes, where the first cut measured all
+16. It relies on the DAC being monotonic (dac_monotonic) and stops with an error when the codes
+that it measured are not.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine. It runs every bench
@@ -144,6 +176,7 @@ then, every row or part that is not done stands in `signoff/pending`, which `mak
 |---|---|---|
 | dac_msb_row | the DAC array's last row typed with its leg-2 and leg-3 units swapped | dac_monotonic |
 | stage2_rf_narrow | the stage-2 feedback resistor written at 0.35 um instead of 1.41 um | loop_margin |
+| load_coil_loss | the load coil's series R typed as 185.2 ohm instead of 18.52 ohm (Q 1.2), which the model keeps at Q 12 | model_gain |
 | trimdac_msb_unit | one MSB unit of the DAC array typed as a leg-2 unit | lvs of lna_trimdac |
 
 ## Layout of the repository
@@ -153,11 +186,11 @@ then, every row or part that is not done stands in `signoff/pending`, which `mak
 | cells/ | one hand-written SPICE subcircuit a block; `kudlna.sp` is the top (kudlna_core and kudlna) |
 | layout/ | one Magic script a drawn block, run by `make layout` into build/layout/ |
 | module/ | the off-chip match network, generated by `kudlna.match` |
-| benches/ | ngspice decks: sp, noise, rf_tran, startup, dac, loop, gate, trim, the fixture, and one deck a drawn block |
-| kudlna/ | Python: Fano-Chebyshev equations and Norton (fano), module parts, rounding and netlist (match), gate fit (gate), S-parameters and mu (rf), trim search (trim), trimmed bench (trimmed), layout pictures (layout_png) |
+| benches/ | ngspice decks: sp, noise, rf_tran, startup, dac, loop, gate, trim, the model's block runs, P1dB and IIP3, the fixture, and one deck a drawn block |
+| kudlna/ | Python: Fano-Chebyshev equations and Norton (fano), module parts, rounding and netlist (match), gate fit (gate), S-parameters and mu (rf), trim search (trim), trimmed bench (trimmed), small-signal model (model) and its bench (modelbench), Touchstone files (touchstone), P1dB and IIP3 (linearity), datasheet (datasheet, layout_size), layout pictures (layout_png) |
 | signoff/ | configurations, locked limits copy, pending list |
 | tests/ | pytest, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review table, crossing record, notes on each design failure, layout pictures |
+| doc/ | datasheet and its plots, the model, design review table, crossing and linearity records, notes on each design failure, layout pictures |
 
 The match synthesis follows T. R. Apel, "GaAs FET Amplifier and MMIC Design Techniques",
 sections 8.3 and 8.4, and the stability factors and the input damping follow "Microwave
