@@ -195,7 +195,23 @@ row says otherwise.
      - ``make crossings`` adds one corner a crossing in a configuration of its own under
        ``build/crossings``, and reaches ss at -20 C and 1.98 V through ``--at vdd=1.98``.
      - The runs in ``doc/crossings.rst``.
-   * - T6
+
+Found while building
+--------------------
+
+These cases came up in the project's own work on the production trim, the linearity record and
+the model, not in a reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
      - A binary search over the codes is right only on a monotonic DAC. A dip between two
        codes that the search never measures picks a code up to one step from the nearest.
      - blocks trim_cover on a non-monotonic part
@@ -203,7 +219,7 @@ row says otherwise.
        rising, and dac_monotonic holds the whole curve in a 30-sample mismatch run.
      - ``tests/test_trim.py``: the same code as a full scan on known curves, at most 6
        measurements, five non-monotonic curves fail; trim_cover and trim_cover_mismatch.
-   * - T7
+   * - B2
      - The first IIP3 reading took its intercept from third-order products more than 60 dB
        below the tones, which move by dB with the transient's time step, while the floor
        read at 2.44 GHz did not show it.
@@ -212,7 +228,7 @@ row says otherwise.
        (``doc/note_iip3_accuracy.rst``).
      - ``tests/test_linearity.py``: a cubic with a hundredth of the distortion is refused at
        every level; the time-step copies in the note.
-   * - M1
+   * - B3
      - Cascading the two stages' fitted 2-port Y left out the coupling through the shared
        VDD node, and the model read 0.23 dB above the transistors at tt.
      - costs model_gain margin

@@ -147,6 +147,10 @@ Three more targets run outside CI, each on the extracted netlists at the trimmed
 | `make linearity` | input P1dB and IIP3 at 2.44 GHz into `doc/linearity.csv` (committed, with its command and date) |
 | `make datasheet` | `doc/datasheet.md` and its plots, from the last `signoff run signoff/kudlna.toml` and the model's parameters in that run |
 
+`make touchstone` ran on 2026-12-24 on commit 806ac8c and wrote the five files, each of 150
+points (0.1-19.95 GHz at 40 a decade, and 2.36-2.5 GHz in 2.5 MHz steps), with S21 at 2.44 GHz from 13.92 dB
+(ss_hot_low) to 15.14 dB (ss_hot) on the extracted core.
+
 ## The model and the production trim
 
 `kudlna.model` gives S21, S11 and the noise figure against frequency, supply, temperature and
