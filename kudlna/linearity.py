@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from kudlna import trim
-from kudlna.trimmed import BENCHES, BenchError, NgspiceTester, deck_body, header_params, run_ngspice, write_deck
+from kudlna.trimmed import BenchError, NgspiceTester, run_bench
 
 SOURCE_OHM = 50.0
 
@@ -402,12 +402,8 @@ def level_name(level_dbm):
 
 
 def run_deck(folder, name, header, netlist, code, level_dbm):
-    deck = Path(folder) / name / level_name(level_dbm) / f"{name}.sp"
-    deck.parent.mkdir(parents=True, exist_ok=True)
-    tail = header_params(header) + [f".param code={code}", f".param pin_dbm={level_dbm:g}"]
-    write_deck(deck, f"kudlna {name} at code {code}, {level_dbm:g} dBm", header, netlist,
-               deck_body(BENCHES / f"{name}.sp"), tail)
-    run_ngspice(deck)
+    deck, _ = run_bench(Path(folder) / name / level_name(level_dbm), name, header, netlist, code,
+                        [f".param pin_dbm={level_dbm:g}"], f", {level_dbm:g} dBm")
     return deck.parent / f"{name}.data"
 
 

@@ -11,7 +11,7 @@ import numpy as np
 
 from kudlna import model, rf, trim
 from kudlna.trimmed import (BENCHES, TRIM_TEMP, TRIM_VDD, BenchError, NgspiceTester, deck_body, figures,
-                            header_params, run_ngspice, write_deck)
+                            header_params, run_bench, run_ngspice, write_deck)
 
 BLOCK_FIGURES = ["idd_dac_ma", "idd_bias_ma", "idd_stage1_ma", "idd_stage2_ma", "ibias_ua"]
 DRIVES = 4
@@ -170,14 +170,10 @@ def build_parameters(folder, header, netlist, around, corner, temp_c, vdd, code,
 
 def reference(folder, header, netlist, code):
     """The whole amplifier at the code: S21 and S11 at 2.44 GHz from sp.sp, NF from noise.sp."""
-    tail = header_params(header) + [f".param code={code}"]
     values = {}
 
-    deck = folder / "sp" / "sp.sp"
-    deck.parent.mkdir(parents=True, exist_ok=True)
-    write_deck(deck, f"kudlna sp at code {code}", header, netlist, deck_body(BENCHES / "sp.sp"), tail)
     start = time.perf_counter()
-    run_ngspice(deck)
+    deck, _ = run_bench(folder / "sp", "sp", header, netlist, code)
     values["sp_seconds"] = time.perf_counter() - start
     try:
         band = rf.read_touchstone(deck.parent / "band.s2p")
@@ -190,10 +186,8 @@ def reference(folder, header, netlist, code):
     values["s11_db"] = float(20 * np.log10(abs(band.s[index, 0, 0])))
     values["band_hz"] = band.f
 
-    deck = folder / "noise" / "noise.sp"
-    deck.parent.mkdir(parents=True, exist_ok=True)
-    write_deck(deck, f"kudlna noise at code {code}", header, netlist, deck_body(BENCHES / "noise.sp"), tail)
-    values["nf_db"] = figures(run_ngspice(deck), ["nf_2g44_db"], deck)["nf_2g44_db"]
+    deck, text = run_bench(folder / "noise", "noise", header, netlist, code)
+    values["nf_db"] = figures(text, ["nf_2g44_db"], deck)["nf_2g44_db"]
     return values
 
 

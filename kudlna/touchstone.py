@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from kudlna import rf, trim
-from kudlna.trimmed import BENCHES, BenchError, NgspiceTester, deck_body, header_params, run_ngspice, write_deck
+from kudlna.trimmed import BenchError, NgspiceTester, run_bench
 
 # the lin band sweep wins where a point of the dec sweep falls on it
 SAME_HZ = 1e-6
@@ -54,11 +54,7 @@ def main():
         print(f"code = {result.code}")
         print(f"idd_trim_ma = {result.current_ma:.4f}")
 
-        deck = folder / "sp" / "sp.sp"
-        deck.parent.mkdir(exist_ok=True)
-        tail = header_params(header) + [f".param code={result.code}"]
-        write_deck(deck, f"kudlna sp at code {result.code}", header, netlist, deck_body(BENCHES / "sp.sp"), tail)
-        run_ngspice(deck)
+        deck, _ = run_bench(folder / "sp", "sp", header, netlist, result.code)
 
         band, module = (rf.read_touchstone(deck.parent / f"{name}.s2p") for name in ("band", "module"))
         frequencies, parameters = merge([band, module])

@@ -15,10 +15,14 @@ class TrimResult:
     current_ma: float
     target_ma: float
     error_pct: float
-    at_rail: bool
     out_of_range: bool
     measurements: int
     currents_ma: dict = field(default_factory=dict)
+
+    @property
+    def at_rail(self):
+        # the search leaves the measured range only through an end code
+        return self.out_of_range
 
     def report(self):
         line = (
@@ -145,7 +149,6 @@ def search(tester, target_ma=5.5, codes=range(16)):
         current_ma=current,
         target_ma=float(target_ma),
         error_pct=100 * (current - target_ma) / target_ma,
-        at_rail=out_of_range,
         out_of_range=out_of_range,
         measurements=len(currents),
         currents_ma=dict(sorted(currents.items())),

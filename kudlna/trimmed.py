@@ -74,6 +74,15 @@ def run_ngspice(deck, minutes=20):
     return text
 
 
+def run_bench(deck_folder, name, header, netlist, code, params=(), note=""):
+    """benches/NAME.sp at a trim code in deck_folder: the deck written and ngspice's output."""
+    deck = Path(deck_folder) / f"{name}.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    tail = header_params(header) + [f".param code={code}", *params]
+    write_deck(deck, f"kudlna {name} at code {code}{note}", header, netlist, deck_body(BENCHES / f"{name}.sp"), tail)
+    return deck, run_ngspice(deck)
+
+
 def figures(text, names, source):
     failed = {(match[1] or match[2]).lower() for match in FAILED_MEASURE.finditer(text)}
     found = {}
@@ -124,18 +133,11 @@ class NgspiceTester:
 
 def rf_decks(folder, header, netlist, code):
     values = {}
-    tail = header_params(header) + [f".param code={code}"]
-
     for name, wanted in (("noise", ["nf_max_db", "nf_2g44_db"]), ("rf_tran", ["tran_gain_db", "idd_ma"])):
-        deck = folder / name / f"{name}.sp"
-        deck.parent.mkdir(exist_ok=True)
-        write_deck(deck, f"kudlna {name} at code {code}", header, netlist, deck_body(BENCHES / f"{name}.sp"), tail)
-        values |= figures(run_ngspice(deck), wanted, deck)
+        deck, text = run_bench(folder / name, name, header, netlist, code)
+        values |= figures(text, wanted, deck)
 
-    deck = folder / "sp" / "sp.sp"
-    deck.parent.mkdir(exist_ok=True)
-    write_deck(deck, f"kudlna sp at code {code}", header, netlist, deck_body(BENCHES / "sp.sp"), tail)
-    run_ngspice(deck)
+    deck, _ = run_bench(folder / "sp", "sp", header, netlist, code)
     try:
         values |= rf.band_figures(rf.read_touchstone(deck.parent / "band.s2p"))
         networks = {name: rf.read_touchstone(deck.parent / f"{name}.s2p") for name in ("module", "core")}
