@@ -6,16 +6,16 @@ from pathlib import Path
 import pytest
 
 import kudlna
-from kudlna import datasheet
-from kudlna.datasheet import DatasheetError, Point
+from kudlna import datasheet, datasheet_inputs as inputs, datasheet_tables as tables
+from kudlna.datasheet_inputs import DatasheetError, Point
 
 CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture
 def config():
-    config = datasheet.read_config(CASES / "datasheet.toml")
-    datasheet.read_values(CASES / "datasheet_values.csv", config)
+    config = inputs.read_config(CASES / "datasheet.toml")
+    inputs.read_values(CASES / "datasheet_values.csv", config)
     return config
 
 
@@ -30,24 +30,24 @@ def rows(config):
     ("loop_margin", (57.5, 61.0, 66.0)),
 ])
 def test_min_typ_max(config, name, expected):
-    assert datasheet.summary(rows(config)[name]) == expected
+    assert tables.summary(rows(config)[name]) == expected
 
 
 def test_sampled_row_has_no_typical(config):
-    assert datasheet.summary(rows(config)["dac_monotonic"]) == (160.0, None, 185.0)
+    assert tables.summary(rows(config)["dac_monotonic"]) == (160.0, None, 185.0)
 
 
 def test_row_without_values_is_empty(config):
-    assert datasheet.summary(rows(config)["model_gain"]) == (None, None, None)
+    assert tables.summary(rows(config)["model_gain"]) == (None, None, None)
 
 
 def test_worst_follows_the_limit(config):
-    assert datasheet.worst(rows(config)["gain_band"]).value == 13.5
-    assert datasheet.worst(rows(config)["s11_band"]).value == -12.0
+    assert tables.worst(rows(config)["gain_band"]).value == 13.5
+    assert tables.worst(rows(config)["s11_band"]).value == -12.0
 
 
 def test_worst_points_name_the_run_folders(config):
-    points = datasheet.worst_points(config)
+    points = inputs.worst_points(config)
     folders = {point.folder(): reasons for point, reasons in points.items()}
     assert folders == {
         "ss_hot_iref_scale_1.2": ["least gain"],
@@ -66,57 +66,57 @@ def test_point_folder(where, folder):
 
 def test_report_figure_must_be_the_worst(config):
     row = rows(config)["gain_band"]
-    datasheet.check_worst(row, {"figures": {"spec.gain_band": 13.5}})
+    tables.check_worst(row, {"figures": {"spec.gain_band": 13.5}})
     with pytest.raises(DatasheetError, match="gain_band"):
-        datasheet.check_worst(row, {"figures": {"spec.gain_band": 15.0}})
+        tables.check_worst(row, {"figures": {"spec.gain_band": 15.0}})
 
 
 def test_source_label(config):
-    assert datasheet.source_label(rows(config)["gain_band"], config) == "extracted core [1]"
-    assert datasheet.source_label(rows(config)["model_gain"], config) == "model"
-    assert "lna_fb" in datasheet.extraction_note(config)
+    assert tables.source_label(rows(config)["gain_band"], config) == "extracted core [1]"
+    assert tables.source_label(rows(config)["model_gain"], config) == "model"
+    assert "lna_fb" in tables.extraction_note(config)
 
     config.drawn = {cell: "c" for cell in config.cells}
-    assert datasheet.source_label(rows(config)["gain_band"], config) == "extracted layout"
+    assert tables.source_label(rows(config)["gain_band"], config) == "extracted layout"
     config.drawn = {}
-    assert datasheet.source_label(rows(config)["gain_band"], config) == "schematic"
+    assert tables.source_label(rows(config)["gain_band"], config) == "schematic"
 
 
 def test_row_status():
-    row = datasheet.Row("nf_band", "trimmed.nf_max_db", "")
+    row = inputs.Row("nf_band", "trimmed.nf_max_db", "")
     report = {"checks": {"spec": {"items": [{"name": "nf_band", "status": "fail", "text": ""}], "notes": []}}}
-    assert datasheet.row_status(row, report, {}, "kudlna") == "unmet"
-    assert datasheet.row_status(row, report, {"kudlna:spec:nf_*": "open"}, "kudlna") == "pending"
+    assert tables.row_status(row, report, {}, "kudlna") == "unmet"
+    assert tables.row_status(row, report, {"kudlna:spec:nf_*": "open"}, "kudlna") == "pending"
     report["checks"]["spec"]["items"][0]["status"] = "pass"
-    assert datasheet.row_status(row, report, {}, "kudlna") == "met"
+    assert tables.row_status(row, report, {}, "kudlna") == "met"
 
 
 def test_stretch_rows_are_judged_on_their_values():
-    row = datasheet.Row("nf_typical_stretch", "trimmed.nf_max_db", "", maximum=3.0, stretch=True)
+    row = inputs.Row("nf_typical_stretch", "trimmed.nf_max_db", "", maximum=3.0, stretch=True)
     report = {"checks": {"spec": {"items": [], "notes": []}}}
-    row.values = [datasheet.Value(Point("tt"), 2.9, "dB"), datasheet.Value(Point("ss_hot"), 2.5, "dB")]
-    assert datasheet.row_status(row, report, {}, "kudlna") == "met (stretch)"
-    row.values.append(datasheet.Value(Point("ff_cold"), 3.1, "dB"))
-    assert datasheet.row_status(row, report, {}, "kudlna") == "unmet (stretch)"
+    row.values = [inputs.Value(Point("tt"), 2.9, "dB"), inputs.Value(Point("ss_hot"), 2.5, "dB")]
+    assert tables.row_status(row, report, {}, "kudlna") == "met (stretch)"
+    row.values.append(inputs.Value(Point("ff_cold"), 3.1, "dB"))
+    assert tables.row_status(row, report, {}, "kudlna") == "unmet (stretch)"
 
 
 def test_garbled_values_fail(config):
     with pytest.raises(DatasheetError, match="line 12"):
-        datasheet.read_values(CASES / "datasheet_values_garbled.csv", config)
+        inputs.read_values(CASES / "datasheet_values_garbled.csv", config)
 
 
 def test_values_with_a_wrong_header_fail(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,value\ngain_band,13.5\n")
     with pytest.raises(DatasheetError, match="header"):
-        datasheet.read_values(path)
+        inputs.read_values(path)
 
 
 def test_values_with_an_unknown_row_fail(tmp_path, config):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nnokit_row,tt,1.0,dB,schematic\n")
     with pytest.raises(DatasheetError, match="nokit_row"):
-        datasheet.read_values(path, config)
+        inputs.read_values(path, config)
 
 
 def arguments(run, tmp_path):
@@ -157,20 +157,20 @@ def test_missing_model_is_named(monkeypatch):
     monkeypatch.delattr(kudlna, "model", raising=False)
     monkeypatch.setitem(sys.modules, "kudlna.model", None)
     with pytest.raises(DatasheetError, match="evaluate"):
-        datasheet.load_model()
+        inputs.load_model()
 
 
 def test_nf_columns(tmp_path):
     path = tmp_path / "nf.csv"
     path.write_text(" frequency  nf_db\n 2.36e9  2.2\n 2.5e9  2.4\n")
-    frequency, nf = datasheet.read_nf(path)
+    frequency, nf = inputs.read_nf(path)
     assert list(frequency) == [2.36e9, 2.5e9] and list(nf) == [2.2, 2.4]
     path.write_text(" frequency  nf_db\n 2.36e9  2.2\n 2.5e9  nan\n")
     with pytest.raises(DatasheetError):
-        datasheet.read_nf(path)
+        inputs.read_nf(path)
     path.write_text(" frequency  nf_db\n 2.5e9  2.2\n 2.36e9  2.4\n")
     with pytest.raises(DatasheetError):
-        datasheet.read_nf(path)
+        inputs.read_nf(path)
 
 
 LINEARITY = """\
@@ -186,7 +186,7 @@ tt,mixer_alone,iip3_in_dbm,,dBm,failed,no compression within the sweep
 def test_linearity_reads_failures(tmp_path):
     path = tmp_path / "linearity.csv"
     path.write_text(LINEARITY)
-    meta, entries = datasheet.read_linearity(path)
+    meta, entries = inputs.read_linearity(path)
     assert meta == {"command": "make linearity", "date": "2026-12-24", "commit": "310e390"}
     assert entries[0]["value"] == -21.3
     assert entries[1]["value"] is None and entries[1]["note"] == "no compression within the sweep"
@@ -202,7 +202,7 @@ def test_linearity_refuses_garbled_rows(tmp_path, old, new):
     path = tmp_path / "linearity.csv"
     path.write_text(LINEARITY.replace(old, new))
     with pytest.raises(DatasheetError):
-        datasheet.read_linearity(path)
+        inputs.read_linearity(path)
 
 
 def test_sizes_held_to_the_block_area(tmp_path):
@@ -213,10 +213,10 @@ def test_sizes_held_to_the_block_area(tmp_path):
     (blocks / "report.json").write_text(json.dumps(report))
     sizes = tmp_path / "sizes.json"
     sizes.write_text(json.dumps({"lna_cascode": {"width_um": 10.0, "height_um": 20.0}}))
-    assert datasheet.read_sizes(sizes, ["lna_cascode"], tmp_path / "blocks")["lna_cascode"]["area_um2"] == 200.0
+    assert inputs.read_sizes(sizes, ["lna_cascode"], tmp_path / "blocks")["lna_cascode"]["area_um2"] == 200.0
     sizes.write_text(json.dumps({"lna_cascode": {"width_um": 20.0, "height_um": 20.0}}))
     with pytest.raises(DatasheetError, match="lna_cascode"):
-        datasheet.read_sizes(sizes, ["lna_cascode"], tmp_path / "blocks")
+        inputs.read_sizes(sizes, ["lna_cascode"], tmp_path / "blocks")
 
 
 def test_model_offset_words():
