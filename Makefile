@@ -9,9 +9,16 @@ CONFIG := signoff/kudlna.toml
 GATE_CORNERS := tt ss_hot ff_cold
 GATE_SIMS := build/signoff/kudlna.sim.gate/spec/gate
 
-.PHONY: all layout pictures match gate test pytest signoff pending crossings touchstone linearity clean datasheet
+.PHONY: all deps layout pictures match gate test pytest signoff pending crossings touchstone linearity clean datasheet
 
-all: layout build/match/match.sp
+all: deps layout build/match/match.sp
+
+# Python packages of pyproject.toml, installed from PyPI when one of them will not import
+IMPORTS := numpy, scipy, skrf, matplotlib, pytest
+REQUIREMENTS = $(shell $(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))')
+deps:
+	@$(PYTHON) -c "import $(IMPORTS)" 2>/dev/null || $(PYTHON) -m pip install --quiet $(REQUIREMENTS)
+	@$(PYTHON) -c "import $(IMPORTS)"
 
 # drawn blocks, one Magic script each, GDS into build/layout
 LAYOUT_BLOCKS := lna_cascode lna_bias lna_trimdac
@@ -61,7 +68,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: deps pytest signoff pending
 
 clean:
 	rm -rf build
@@ -81,14 +88,26 @@ build/crossings/%.toml: $(CONFIG)
 	mkdir -p build/crossings
 	printf 'include = "$(CONFIG)"\nname = "crossing_$*"\n\n[[corner]]\nname = "$*"\n$(crossing_$*)\n' > $@
 
+# The package's ground return at zero and at twice the fixture's nominal
+# 0.1 nH and 0.03 ohm, on the sp and trimmed benches at every corner and IREF.
+RETURN_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low
+RETURN_ZERO := --at l_return=0 --at r_return=0
+RETURN_TWICE := --at l_return=2e-10 --at r_return=0.06
+
 crossings: $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).toml)
+	for bench in sp trimmed; do \
+	  signoff sim -j 4 $(CONFIG) $$bench --corner $(RETURN_CORNERS) $(CROSSING_AT) $(RETURN_ZERO) \
+	    > build/crossings/return_zero.$$bench.log 2>&1; \
+	  signoff sim -j 4 $(CONFIG) $$bench --corner $(RETURN_CORNERS) $(CROSSING_AT) $(RETURN_TWICE) \
+	    > build/crossings/return_twice.$$bench.log 2>&1; \
+	done
 	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=1.98 $(CROSSING_AT) \
+	  signoff sim -j 3 $(CONFIG) $$bench --corner ss_cold --at vdd=1.98 $(CROSSING_AT) \
 	    > build/crossings/ss_cold_1v98.$$bench.log 2>&1; \
-	  signoff sim $(CONFIG) $$bench --corner ss_hot_low $(CROSSING_AT) \
+	  signoff sim -j 3 $(CONFIG) $$bench --corner ss_hot_low $(CROSSING_AT) \
 	    > build/crossings/ss_hot_low.$$bench.log 2>&1; \
 	  for corner in $(CROSSING_CORNERS); do \
-	    signoff sim build/crossings/$$corner.toml $$bench --corner $$corner $(CROSSING_AT) \
+	    signoff sim -j 3 build/crossings/$$corner.toml $$bench --corner $$corner $(CROSSING_AT) \
 	      > build/crossings/$$corner.$$bench.log 2>&1; \
 	  done; \
 	done

@@ -15,7 +15,8 @@ ven en_source 0 {vdd}
 xen en_source en driver
 xsink sink ibias_sink
 vibias ibias sink 0
-xdut ibias en vb1 vbc vbp vdd_chip 0 lna_bias
+xreturn vss_chip ground_return
+xdut ibias en vb1 vbc vbp vdd_chip vss_chip lna_bias
 
 * stage 1 as in lna_cascode, Ls and Ld as their series resistance
 * The cascode holds M1's drain at VDD less its own Vgs, as in the amplifier.

@@ -2,16 +2,15 @@
 .include fixture.sp
 
 vdd board 0 {vdd}
-xfeed board vdd_chip vdd_feed
+xpkg board rfin_board vdd_chip vss_chip vssrf_chip rfin package
 
 * 50 ohm source into the pad
 vsrc src 0 dc 0 ac 1
 rsrc src rfin_board 50
-xpad rfin_board rfin vdd_chip rfin_pad
-cw_rfin rfin 0 20f
+cw_rfin rfin vssrf_chip 20f
 
-* stage 1 and its coils, as in cells/kudlna.sp
-xdut rfin vb1 vbc ls ld vdd_chip 0 lna_cascode
+* stage 1 and its coils, as in cells/kudlna.sp, Ls to the module ground
+xdut rfin vb1 vbc ls ld vdd_chip vss_chip vssrf_chip lna_cascode
 lls ls ls_r 1.2n
 rls ls_r 0 1.53
 lld vdd_chip ld_r 14.5n
@@ -20,21 +19,21 @@ rld ld_r ld 18.52
 * VB1 from lna_bias's replica, two of M1's fingers at 2.75 IBIAS of code 6
 ivb1 vdd_chip vb1 138u
 rvb1 vdd_chip vb1 10meg
-xnr vb1 vb1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xc1a vb1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc1b vb1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-cw_vb1 vb1 0 40f
+xnr vb1 vb1 vss_chip vss_chip sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xc1a vb1 vss_chip sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc1b vb1 vss_chip sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+cw_vb1 vb1 vss_chip 40f
 
 * VBC at VDD through the bias switch
 rvbc vdd_chip vbc 1k
-cw_vbc vbc 0 40f
+cw_vbc vbc vss_chip 40f
 
 * stage 2 input: its coupling MIM into the gain device's gate
 * The 1 Mohm only gives the gate node a DC path for the operating point.
 xcc ld g2 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-cg2 g2 0 60f
-rg2 g2 0 1meg
-cw_ld ld 0 25f
+cg2 g2 vss_chip 60f
+rg2 g2 vss_chip 1meg
+cw_ld ld vss_chip 25f
 
 .control
 op

@@ -4,7 +4,7 @@
 .include ../module/match.sp
 
 vdd board 0 {vdd}
-xfeed board vdd_chip vdd_feed
+xpkg board rfin_board vdd_chip vss_chip vssrf_chip rfin package
 xiref iref iref_source
 ven en_source 0 {vdd}
 xen en_source en driver
@@ -21,9 +21,8 @@ xt0 t0_source t0 driver
 
 rsrc mod 0 50
 xmatch mod rfin_board match_network
-xpad rfin_board rfin vdd_chip rfin_pad
-xdut vdd_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
-xmix rfout mixer_load
+xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
+xmix rfout vss_chip mixer_load
 
 .control
 tran 2n 48u 0 5n

@@ -42,21 +42,50 @@ xtrim TRIM3 TRIM2 TRIM1 TRIM0 trim_pins
 * RFIN pad: metal and ESD diodes to both rails, about 0.15 pF in all
 * Behind the module's series C the diodes alone would hold RFIN only by their
 * leakage; lna_cascode's bleed resistor sets its DC level.
-.subckt esd_pad RFIN VDD
-cpad RFIN 0 0.12p
+.subckt esd_pad RFIN VDD VSS
+cpad RFIN VSS 0.12p
 xdnw RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area=20 perim=18
-xdpw 0 RFIN sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=18
+xdpw VSS RFIN sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=18
 .ends esd_pad
 
 * RFIN bond wire and pad, all on the chip side of the module network
-.subckt rfin_pad BOARD RFIN VDD
+.subckt rfin_pad BOARD RFIN VDD VSS
 lbond BOARD mid 1n
 rbond mid RFIN 0.1
-xesd RFIN VDD esd_pad
+xesd RFIN VDD VSS esd_pad
 .ends rfin_pad
 
-* mixer input
-.subckt mixer_load RFOUT
-cin RFOUT 0 250f
-rin RFOUT 0 2k
+* ground returns to the module ground
+* The chip's VSS reaches the module ground through the exposed pad's
+* downbonds, nominally 0.1 nH and 0.03 ohm for four of about 0.4 nH and
+* 0.12 ohm in parallel; VSSRF has one such downbond of its own. The return is
+* held at zero until the gate is fitted again with it and the network
+* regenerated. The resistors have a
+* floor of 1 uohm, since ngspice sets a zero resistor to 1e-12 ohm and the
+* operating point then fails on a singular matrix.
+.param l_return=0 r_return=0
+.subckt ground_return VSS
+lreturn VSS mid {l_return}
+rreturn mid 0 {max(r_return, 1u)}
+.ends ground_return
+
+.subckt rf_ground_return VSSRF
+lreturn VSSRF mid {4*l_return}
+rreturn mid 0 {max(4*r_return, 1u)}
+.ends rf_ground_return
+
+* package: supply bond wire, both ground returns, RFIN bond wire and pad
+* Node 0 is the module ground, where the 50 ohm source, the module network
+* and the degeneration coil return. The pad's ESD and metal sit on VSSRF.
+.subckt package BOARD RFIN_BOARD VDD VSS VSSRF RFIN
+xfeed BOARD VDD vdd_feed
+xreturn VSS ground_return
+xrfreturn VSSRF rf_ground_return
+xpad RFIN_BOARD RFIN VDD VSSRF rfin_pad
+.ends package
+
+* mixer input, on the chip's VSS
+.subckt mixer_load RFOUT VSS
+cin RFOUT VSS 250f
+rin RFOUT VSS 2k
 .ends mixer_load

@@ -6,14 +6,13 @@
 .param code=6
 
 vdd board 0 {vdd}
-xfeed board vdd_chip vdd_feed
+xpkg board rfin_board vdd_chip vss_chip vssrf_chip rfin package
 xiref iref iref_source
 xpins en t3 t2 t1 t0 static_pins
 vin rfin_board 0 dc 0 ac 1
-xpad rfin_board rfin vdd_chip rfin_pad
-xdut vdd_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
-xmix rfout mixer_load
-rport rfout 0 50
+xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
+xmix rfout vss_chip mixer_load
+rport rfout vss_chip 50
 
 .control
 ac lin 71 2.1g 2.8g

@@ -7,39 +7,37 @@
 * voltage injection and copy 2 the current injection, in one ac sweep.
 
 vdd1 board1 0 {vdd}
-xfeed1 board1 vdd1_chip vdd_feed
+xpkg1 board1 rfin_board1 vdd1_chip vss1_chip vssrf1_chip rfin1 package
 xiref1 iref1 iref_source
 xpins1 en1 t31 t21 t11 t01 static_pins
 rsrc1 mod1 0 50
 xmatch1 mod1 rfin_board1 match_network
-xpad1 rfin_board1 rfin1 vdd1_chip rfin_pad
-xcore1 vdd1_chip 0 rfin1 rfout1 iref1 en1 t31 t21 t11 t01 fb1 g1 kudlna_core
-xmix1 rfout1 mixer_load
-rport1 rfout1 0 50
+xcore1 vdd1_chip vss1_chip vssrf1_chip 0 rfin1 rfout1 iref1 en1 t31 t21 t11 t01 fb1 g1 kudlna_core
+xmix1 rfout1 vss1_chip mixer_load
+rport1 rfout1 vss1_chip 50
 vprobe1 fb1 g1 dc 0 ac 1
-iprobe1 0 fb1 dc 0 ac 0
+iprobe1 vss1_chip fb1 dc 0 ac 0
 
 vdd2 board2 0 {vdd}
-xfeed2 board2 vdd2_chip vdd_feed
+xpkg2 board2 rfin_board2 vdd2_chip vss2_chip vssrf2_chip rfin2 package
 xiref2 iref2 iref_source
 xpins2 en2 t32 t22 t12 t02 static_pins
 rsrc2 mod2 0 50
 xmatch2 mod2 rfin_board2 match_network
-xpad2 rfin_board2 rfin2 vdd2_chip rfin_pad
-xcore2 vdd2_chip 0 rfin2 rfout2 iref2 en2 t32 t22 t12 t02 fb2 g2 kudlna_core
-xmix2 rfout2 mixer_load
-rport2 rfout2 0 50
+xcore2 vdd2_chip vss2_chip vssrf2_chip 0 rfin2 rfout2 iref2 en2 t32 t22 t12 t02 fb2 g2 kudlna_core
+xmix2 rfout2 vss2_chip mixer_load
+rport2 rfout2 vss2_chip 50
 vprobe2 fb2 g2 dc 0 ac 0
-iprobe2 0 fb2 dc 0 ac 1
+iprobe2 vss2_chip fb2 dc 0 ac 1
 
 .control
 ac dec 40 1meg 100g
 
 * return ratio by Tian's formula, x = FB (the driven side)
 let a = i(vprobe1)
-let b = v(fb1)
+let b = v(fb1,vss1_chip)
 let c = i(vprobe2)
-let d = v(fb2)
+let d = v(fb2,vss2_chip)
 let loop_gain = -1/(1-1/(2*(a*d - b*c) + b + c))
 let loop_db = db(loop_gain)
 let loop_deg = 180/pi*cph(loop_gain)

@@ -4,22 +4,21 @@
 .include ../module/match.sp
 
 vdd board 0 {vdd}
-xfeed board vdd_chip vdd_feed
+xpkg board rfin_board vdd_chip vss_chip vssrf_chip rfin package
 xiref iref iref_source
 xpins en t3 t2 t1 t0 static_pins
 vsrc src 0 dc 0 ac 1
 rsrc src mod 50
 xmatch mod rfin_board match_network
-xpad rfin_board rfin vdd_chip rfin_pad
-xdut vdd_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
-cmix rfout 0 250f
-rmix rfout 0 2k noisy=0
-rport rfout 0 50 noisy=0
+xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
+cmix rfout vss_chip 250f
+rmix rfout vss_chip 2k noisy=0
+rport rfout vss_chip 50 noisy=0
 
 .options sparse
 
 .control
-noise v(rfout) vsrc lin 15 2.36g 2.5g 1
+noise v(rfout,vss_chip) vsrc lin 15 2.36g 2.5g 1
 setplot noise1
 
 * The source resistor runs at the corner's temperature, since ngspice takes an
@@ -42,7 +41,7 @@ wrdata nf.csv nf_db
 * network, the first stage and its bias.
 let total = onoise_spectrum[8]^2/100
 let pct_source = onoise_rsrc[8]^2/total
-let pct_pad = onoise_r.xpad.rbond[8]^2/total
+let pct_pad = onoise_r.xpkg.xpad.rbond[8]^2/total
 let pct_ls = onoise_r.xdut.xcore.rls[8]^2/total
 let pct_ld = onoise_r.xdut.xcore.rld[8]^2/total
 let pct_stage2 = (onoise.m.xdut.xcore.xfb.xmn.msky130_fd_pr__nfet_01v8[8]^2+onoise.m.xdut.xcore.xfb.xmp.msky130_fd_pr__pfet_01v8[8]^2+onoise_r.xdut.xcore.xfb.xrf.rbody[8]^2+onoise_r.xdut.xcore.xfb.xrf.rhead[8]^2)/total
@@ -50,7 +49,7 @@ let pct_rest = 100-pct_source-pct_pad-pct_ls-pct_ld-pct_stage2
 print pct_source pct_pad pct_ls pct_ld pct_stage2 pct_rest
 
 * the same figure over 1.5-3.5 GHz for the datasheet, in a plot of its own
-noise v(rfout) vsrc lin 81 1.5g 3.5g 1
+noise v(rfout,vss_chip) vsrc lin 81 1.5g 3.5g 1
 setplot noise3
 let tsource = @rsrc[temp] + 273.15
 let n290 = 4*1.380649e-23*290*50

@@ -7,24 +7,23 @@
 .param emf=20m
 
 vdd board 0 {vdd}
-xfeed board vdd_chip vdd_feed
+xpkg board rfin_board vdd_chip vss_chip vssrf_chip rfin package
 xiref iref iref_source
 xpins en t3 t2 t1 t0 static_pins
 vsrc src 0 dc 0 sin(0 {emf} 2.44g)
 rsrc src mod 50
 xmatch mod rfin_board match_network
-xpad rfin_board rfin vdd_chip rfin_pad
-xdut vdd_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
-xmix rfout mixer_load
-rport rfout 0 50
+xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
+xmix rfout vss_chip mixer_load
+rport rfout vss_chip 50
 
 .control
 tran 4p 40n 0 4p
 
 * fundamental over the last 20 cycles, 31.803-40 ns
 let wt = 2*pi*2.44e9*time
-let vin_phase = v(rfout)*sin(wt)
-let vquad = v(rfout)*cos(wt)
+let vin_phase = v(rfout,vss_chip)*sin(wt)
+let vquad = v(rfout,vss_chip)*cos(wt)
 meas tran a_in integ vin_phase from=31.803n to=40n
 meas tran a_quad integ vquad from=31.803n to=40n
 meas tran idd_avg avg i(vdd) from=31.803n to=40n

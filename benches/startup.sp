@@ -4,16 +4,15 @@
 .include ../module/match.sp
 
 vdd board 0 {vdd}
-xfeed board vdd_chip vdd_feed
+xpkg board rfin_board vdd_chip vss_chip vssrf_chip rfin package
 xiref iref iref_source
 ven en_source 0 pwl(0 0 1u 0 1.001u {vdd})
 xen en_source en driver
 xtrim t3 t2 t1 t0 trim_pins
 rsrc mod 0 50
 xmatch mod rfin_board match_network
-xpad rfin_board rfin vdd_chip rfin_pad
-xdut vdd_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
-xmix rfout mixer_load
+xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
+xmix rfout vss_chip mixer_load
 
 .control
 tran 1n 30u 0 2n

@@ -4,14 +4,13 @@
 .include ../module/match.sp
 
 vdd board 0 {vdd}
-xfeed board vdd_chip vdd_feed
+xpkg board rfin_board vdd_chip vss_chip vssrf_chip rfin package
 xiref iref iref_source
 xpins en t3 t2 t1 t0 static_pins
 rsrc mod 0 50
 xmatch mod rfin_board match_network
-xpad rfin_board rfin vdd_chip rfin_pad
-xdut vdd_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
-xmix rfout mixer_load
+xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
+xmix rfout vss_chip mixer_load
 
 * code as set in the deck's tail
 .csparam trim_code={code}

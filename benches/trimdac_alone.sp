@@ -5,7 +5,8 @@ vdd board 0 {vdd}
 xfeed board vdd_chip vdd_feed
 xiref iref iref_source
 xpins en t3 t2 t1 t0 static_pins
-xdut iref t3 t2 t1 t0 en ibias vdd_chip 0 lna_trimdac
+xreturn vss_chip ground_return
+xdut iref t3 t2 t1 t0 en ibias vdd_chip vss_chip lna_trimdac
 
 * next stage, the p-channel diode of lna_bias
 vsense ibias diode 0

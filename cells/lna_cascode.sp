@@ -1,6 +1,13 @@
 * lna_cascode: inductively degenerated cascode, first stage of kudlna
 
-.subckt lna_cascode RFIN VB1 VBC LS LD VDD VSS
+.subckt lna_cascode RFIN VB1 VBC LS LD VDD VSS VSSRF
+
+* Two grounds. VSS carries the load's return (decap, de-Q, Cvbc) to the
+* package's downbonds, whose bounce would otherwise reach the gate loop. What
+* RFIN and M1 share with ground (bleed, damping, M1's substrate ring) returns
+* on VSSRF, a pin of its own beside LS, so it moves with the degeneration's
+* ground instead. M1's ring sits in its own substrate region. M2 stays on
+* VSS, because its drain junction on LD would put the output's swing on VSSRF.
 
 * input coupling, six 30 um units, about 11 pF
 * The module carries a 7-10 pF share of the gate's series C for the Norton, so
@@ -21,13 +28,13 @@ xcblk6 G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * extracts, so the schematic runs the same models as the layout.
 xrg VB1 G1 VSS sky130_fd_pr__res_high_po_0p35 l=27
 
-* RFIN bleed, about 20 kohm to VSS
+* RFIN bleed, about 20 kohm to VSSRF
 * With the module's series C the pad node would be held only by the pad's
 * diode leakage; this sets it at 0 V. Across the gate's 28 - j80 ohm it
 * costs about 0.06 dB of NF.
-xrdc RFIN VSS VSS sky130_fd_pr__res_high_po_0p35 l=18
+xrdc RFIN VSSRF VSS sky130_fd_pr__res_high_po_0p35 l=18
 
-* input damping, 48 ohm (two Rs in parallel) and 105 fF from RFIN to VSS
+* input damping, 48 ohm (two Rs in parallel) and 105 fF from RFIN to VSSRF
 * Finger by finger, as extracted, M1's source node resonates with Ls near
 * 14 GHz and the input's real part goes to -0.5 ohm above it (mu -1.15).
 * A 5 um Cs left mu at -1.1 at ss with res and cap low. Below 1/(w Rs Cs) the
@@ -35,12 +42,12 @@ xrdc RFIN VSS VSS sky130_fd_pr__res_high_po_0p35 l=18
 * (about 0.12 mS, 0.15 dB of NF) and keeps about 4 mS near 17 GHz.
 xrs1 RFIN RSN VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 xrs2 RFIN RSN VSS sky130_fd_pr__res_high_po_5p73 l=0.51
-xcs RSN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcs RSN VSSRF sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * input device: 60 fingers of 5 um at 13 uA/um, gm about 50 mS at 4.0 mA.
 * The width is set by the match, not by noise: 200 um left Q_BP near 5 at the
 * board side of the pad, 300 um brings it to about 3.6 with Ls = 1.2 nH.
-xm1 CAS G1 LS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
+xm1 CAS G1 LS VSSRF sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
 + ad=43.5 as=45 pd=17.4 ps=28
 * cascode: 40 fingers, Miller gain gm1/gm2 about 1.2 with less capacitance on CAS
 xm2 LD VBC CAS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40

@@ -40,6 +40,25 @@ Both stages hang on the chip's VDD node, which the supply bond wire and the deca
 p-channel drain and Co, so a parallel two-port from LD to RFOUT carries
 ``y_x = -y_coil z_vdd jw c_x`` both ways. Its noise is left out.
 
+The package's ground return is shared by both stages and enters in two places. The chip's VSS
+reaches the module ground through the exposed pad's downbonds, ``Z_ret = r_return + jw l_return``,
+and the supply is held between the board's VDD and the module ground, so the supply's path from
+the chip's VDD to its VSS is the bond wire and the return in series:
+
+    z_vdd = (R_feed + jw L_feed + Z_ret) // (r_dd + 1/(jw c_dd))
+
+VSSRF, which carries the pad, the bleed, the damping and M1's body, has a downbond of its own,
+``Z_rf = 4 Z_ret`` (one of the four wires that ``Z_ret`` puts in parallel). The pad's admittance
+and M1's source junction each reach the module ground through it:
+
+    y_pad' = y_pad / (1 + y_pad Z_rf)
+    1/Zs = 1/(jw Ls + R_Ls) + jw c_sb / (1 + jw c_sb Z_rf)
+
+The two branches also share ``Z_rf`` with each other, but the coupling that this adds to the gate
+loop is about y_pad y_sb / (1/Z_rf), under a thousandth of the input's conductance, so it is left
+out. The return's two figures are the fixture's ``l_return`` and ``r_return``, or the values that
+signoff sets for a run (``--at l_return=...``).
+
 The coils keep the Q of 12 at 2.44 GHz that the amplifier is built for (series R = w L / 12),
 and their inductances and the wire loads are read from ``cells/kudlna.sp``. The supply current is
 ``IBIAS (k_stage1 + k_stage2 + k_bias)`` with ``IBIAS = IREF (18 + code) / 24``.
@@ -65,6 +84,12 @@ The fits are least squares on relative errors with every parameter at zero or ab
 fits, so a parameter is the value that the equation needs and not always the device's own (the
 stage 1 fit puts Cblk near 3 pF and the pad's C near zero, because the divider between Cblk and
 ``c_g1`` stands in for the pad). The bench prints the worst relative error of each fit.
+
+The block deck holds the package as every bench does: both stages and the bias chain sit on one
+chip VSS, which returns to the module ground through the fixture's ground return, VSSRF returns
+through its own downbond, and the degeneration coil returns to the module ground. Port 1 is taken
+against the module ground and the other three against the chip's VSS, as the sp bench takes its
+port 2.
 
 The deck runs four times: at the corner and trimmed code, four codes away, 58 C hotter (47 C
 colder from a hot corner) and 0.18 V off in supply. Each parameter gets a law from these runs, a

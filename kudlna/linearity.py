@@ -19,8 +19,8 @@ SOURCE_OHM = 50.0
 
 # wrdata columns of each load's copy in benches/p1db.sp and benches/iip3.sp
 LOADS = {
-    "port_and_mixer": ("v(src1)", "v(rfout1)"),
-    "mixer_alone": ("v(src2)", "v(rfout2)"),
+    "port_and_mixer": ("v(src1)", "vout1"),
+    "mixer_alone": ("v(src2)", "vout2"),
 }
 
 # single tone: read over the last 20 cycles of a 40 ns transient, settled against the 20 before

@@ -142,9 +142,18 @@ class Surroundings:
     mixer_c: float
     mixer_r: float
     module: tuple
+    return_l: float = 0.0
+    return_r: float = 0.0
+    rf_return_ratio: float = 4.0
 
     def coil_r(self, inductance):
         return 2 * math.pi * COIL_Q_HZ * inductance / COIL_Q
+
+    def z_return(self, freq_hz):
+        return self.return_r + 1j * _omega(freq_hz) * self.return_l
+
+    def z_rf_return(self, freq_hz):
+        return self.rf_return_ratio * self.z_return(freq_hz)
 
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -195,12 +204,43 @@ def module_elements(path):
     return tuple(reversed(elements))
 
 
-def surroundings(root=ROOT):
+RETURN_PARAMETERS = ("l_return", "r_return")
+
+
+def ground_return(path, overrides=None):
+    """The package's ground return (L, R) from the fixture's .param defaults, with overrides by name,
+    and the ratio of VSSRF's own downbond to it."""
+    text = Path(path).read_text()
+    values = {}
+    for name in RETURN_PARAMETERS:
+        found = re.findall(rf"(?im)^\.param\b.*?\b{name}\s*=\s*(\S+)", text)
+        if not found:
+            raise ModelError(f"{path}: no .param {name}")
+        values[name] = spice_number(found[-1])
+    for name, value in (overrides or {}).items():
+        if name not in RETURN_PARAMETERS:
+            raise ModelError(f"unknown return parameter {name}")
+        values[name] = spice_number(str(value))
+    ratios = {}
+    for fields in _subckt_lines(path, "rf_ground_return"):
+        for name in RETURN_PARAMETERS:
+            found = re.fullmatch(rf"\{{(?:max\()?([0-9.]+)\*{name}(?:,\s*\S+\))?\}}", " ".join(fields[3:]))
+            if found:
+                ratios[name] = float(found[1])
+    if set(ratios) != set(RETURN_PARAMETERS) or len(set(ratios.values())) != 1:
+        raise ModelError(f"{path}: rf_ground_return does not scale both return parameters by one ratio")
+    if values["l_return"] < 0 or values["r_return"] < 0:
+        raise ModelError(f"ground return {values} is negative")
+    return values["l_return"], values["r_return"], ratios["l_return"]
+
+
+def surroundings(root=ROOT, return_overrides=None):
     top = _values(root / "cells/kudlna.sp", "kudlna_core",
                   ["lls", "lld", "cw_rfin", "cw_ibias", "cw_vb1", "cw_vbc", "cw_vbp", "cw_ld", "cw_rfout"])
     pad = _values(root / "benches/fixture.sp", "rfin_pad", ["lbond", "rbond"])
     mixer = _values(root / "benches/fixture.sp", "mixer_load", ["cin", "rin"])
     feed = _values(root / "benches/fixture.sp", "vdd_feed", ["lbond", "rbond"])
+    return_l, return_r, rf_ratio = ground_return(root / "benches/fixture.sp", return_overrides)
     return Surroundings(
         ls=top["lls"], ld=top["lld"],
         wires={name: value for name, value in top.items() if name.startswith("cw_")},
@@ -208,6 +248,7 @@ def surroundings(root=ROOT):
         feed_l=feed["lbond"], feed_r=feed["rbond"],
         mixer_c=mixer["cin"], mixer_r=mixer["rin"],
         module=module_elements(root / "module/match.sp"),
+        return_l=return_l, return_r=return_r, rf_return_ratio=rf_ratio,
     )
 
 
@@ -227,7 +268,9 @@ def stage1(p, freq_hz, around, temp_k):
     w = _omega(freq_hz)
     jw = 1j * w
     z_coil = jw * around.ls + around.coil_r(around.ls)
-    z_s = 1 / (1 / z_coil + jw * p["c_sb"])
+    z_rf = around.z_rf_return(freq_hz)
+    y_sb = jw * p["c_sb"]
+    z_s = 1 / (1 / z_coil + y_sb / (1 + y_sb * z_rf))
     z_gate = p["r_gate"] + 1 / (jw * p["c_gs"]) + (1 + p["w_t"] / jw) * z_s
     z_block = 1 / (jw * p["c_blk"])
     z_g1 = 1 / (jw * p["c_g1"] + 1 / z_gate)
@@ -235,6 +278,7 @@ def stage1(p, freq_hz, around, temp_k):
     beta = alpha * p["w_t"] / jw
 
     y_pad = p["g_pad"] + p["g_pad2"] * (w / (2 * math.pi * REPORT_HZ)) ** 2 + jw * p["c_pad"]
+    y_pad = y_pad / (1 + y_pad * z_rf)
     y_load = (1 / (jw * around.ld + around.coil_r(around.ld)) + jw * p["c_load"]
               + 1 / (p["r_q"] + 1 / (jw * p["c_q"])) + p["g_out"])
     gate_per_volt = z_g1 / (z_block + z_g1) / z_gate
@@ -296,7 +340,8 @@ def stage2(p, freq_hz, around, temp_k):
 def supply_coupling(p, freq_hz, around):
     jw = 1j * _omega(freq_hz)
     y_coil = 1 / (jw * around.ld + around.coil_r(around.ld))
-    z_vdd = 1 / (1 / (around.feed_r + jw * around.feed_l) + 1 / (p["r_dd"] + 1 / (jw * p["c_dd"])))
+    z_feed = around.feed_r + jw * around.feed_l + around.z_return(freq_hz)
+    z_vdd = 1 / (1 / z_feed + 1 / (p["r_dd"] + 1 / (jw * p["c_dd"])))
     return -y_coil * z_vdd * jw * p["c_x"]
 
 

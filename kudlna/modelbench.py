@@ -204,8 +204,10 @@ def main(argv=None):
     folder = Path(folder)
     iref_ua = 50.0 * float(os.environ.get("SIGNOFF_IREF_SCALE", "1"))
 
+    overrides = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in model.RETURN_PARAMETERS
+                 if f"SIGNOFF_{name.upper()}" in os.environ}
     try:
-        around = model.surroundings()
+        around = model.surroundings(return_overrides=overrides)
         trim_folder = folder / "trim"
         trim_folder.mkdir(exist_ok=True)
         result = trim.search(NgspiceTester(trim_folder, header, netlist))

@@ -55,7 +55,7 @@ set cblk_top [expr {($cblk_units - 1) * $mim_pitch_y + $mim_height}]
 set x1 40.0
 set y1 9.0
 set x2 44.8
-set y2 16.2
+set y2 18.2
 place xm1 sky130_fd_pr__nfet_01v8 $x1 $y1 {w 5 l 0.15 nf 60 guard 0}
 place xm2 sky130_fd_pr__nfet_01v8 $x2 $y2 {w 5 l 0.15 nf 40 guard 0}
 
@@ -119,18 +119,18 @@ rect via1 33.75 7.0 34.25 8.8
 rect metal2 33.65 6.95 38.9 8.85
 
 # Rdc, 18 um beside the top Cblk unit: RFIN end to the bottom plates in met3,
-# VSS end down a met1 line to the spine above the ring
+# VSSRF end down a met1 line, past the spine's end and M2, to M1's ring
 place xrdc sky130_fd_pr__res_high_po_0p35 35.0 140.0 {w 0.35 l 18}
 rect metal1 35.7 161.125 36.3 167.0
 rect via1 35.75 165.5 36.25 166.5
 rect metal2 35.6 165.3 36.4 166.7
 rect via2 35.7 165.5 36.3 166.5
 rect metal3 28.0 165.2 36.5 166.8
-rect metal1 35.7 27.6 36.3 142.965
+rect metal1 35.7 15.75 36.3 142.965
 
-# Rs and Cs, the input's damping from RFIN to VSS, in the free corner above the
+# Rs and Cs, the input's damping from RFIN to VSSRF, in the free corner above the
 # decap: the first Rs's top contact on RFIN, its bottom contact up to Cs's top
-# plate, and Cs's bottom plate down to the VSS line of Rdc
+# plate, and Cs's bottom plate down to the VSSRF line of Rdc
 place xrs sky130_fd_pr__res_high_po_5p73 40.0 150.0 {w 5.73 l 0.51}
 rect metal3 36.0 165.2 45.0 166.8
 rect metal3 43.0 153.6 45.0 166.8
@@ -164,18 +164,10 @@ rect metal2 50.1 140.9 51.9 142.1
 rect via2 50.3 141.15 51.7 141.85
 rect metal3 50.0 140.9 52.0 149.5
 
-# ---- substrate ring around M1 and M2, tied to VSS -----------------------------------------
+# ---- substrate ring around M1, on VSSRF -------------------------------------------------
 
-# Each side is a tap line as the generator draws its guard rings, with met1 over it.
-set ring_left 35.9
-set ring_right 73.5
-set ring_bottom 5.9
-set ring_top 25.3
-foreach {xa ya xb yb} [list \
-        $ring_left $ring_bottom $ring_right $ring_bottom \
-        $ring_left $ring_top $ring_right $ring_top \
-        $ring_left $ring_bottom $ring_left $ring_top \
-        $ring_right $ring_bottom $ring_right $ring_top] {
+# One tap line as the generator draws its guard rings, with met1 over it
+proc tap_line {xa ya xb yb} {
     set ax [expr {$xa - 0.085}]
     set ay [expr {$ya - 0.085}]
     set bx [expr {$xb + 0.085}]
@@ -189,18 +181,47 @@ foreach {xa ya xb yb} [list \
     rect metal1 [expr {$ax - 0.165}] [expr {$ay - 0.165}] [expr {$bx + 0.165}] [expr {$by + 0.165}]
 }
 
-# VSS pad below the ring, and the VSS spine along the top of the ring
+proc tap_ring {left bottom right top {with_top 1}} {
+    tap_line $left $bottom $right $bottom
+    if {$with_top} { tap_line $left $top $right $top }
+    tap_line $left $bottom $left $top
+    tap_line $right $bottom $right $top
+}
+
+# The top side runs in the gap between M1's upper gate strap and M2's lower one.
+set ring_top 16.0
+tap_ring 35.9 5.9 73.5 $ring_top
+
+# VSSRF pad below the ring
 rect metal1 35.65 4.5 39.0 6.15
 rect via1 36.1 4.6 38.9 6.0
 rect metal2 36.0 0 39.0 6.1
-rect metal1 36.0 25.05 73.75 29.5
-rect metal1 36.0 27.5 157.0 29.5
+
+# The ring's own substrate region
+# Both grounds tap the one p-substrate. Extraction and LVS keep VSSRF apart
+# from VSS only because isosub (SUBCUT, 81/53) cuts the ring's region out.
+# M2 and its VSS ring must stay wholly above the cut's top edge.
+rect isosub 35.35 5.3 74.05 [expr {$ring_top + 0.6}]
+
+# VSS spine above the ring, with a tap strip under it
+# The strip ties the substrate outside the cut, and with it the bodies of Mq
+# and of every resistor, to VSS by metal.
+tap_line 37.0 28.5 156.5 28.5
+rect metal1 36.6 27.5 157.0 29.5
+
+# ---- substrate ring around M2, on VSS ---------------------------------------------------
+
+# M2's drain junction is on LD, so its body stays on VSS, in the substrate
+# outside the cut. The spine's strip is the ring's top side. The sides stop
+# short of it to keep the tap contacts apart, and meet the spine in met1.
+tap_ring 42.6 17.2 66.8 28.0 0
 
 # ---- VBC: M2 gate to the VBC column, Mq and Cvbc -----------------------------------------
 
-rect metal1 [expr {$m2_right + 0.4}] 16.0 72.2 18.0
-rect via1 71.0 16.1 72.0 17.9
-rect metal2 70.9 16.0 88.0 18.0
+# up to met2 at the end bar, inside M2's ring
+rect metal1 [expr {$m2_right + 0.4}] [expr {$y2 - 0.2}] [expr {$m2_right + 1.8}] [expr {$y2 + 1.8}]
+rect via1 [expr {$m2_right + 1.0}] $y2 [expr {$m2_right + 1.7}] [expr {$y2 + 1.6}]
+rect metal2 [expr {$m2_right + 0.9}] [expr {$y2 - 0.1}] 88.0 [expr {$y2 + 1.7}]
 rect metal2 86.0 0 88.0 31.5
 rect metal2 86.0 30.0 172.5 31.5
 
@@ -231,7 +252,7 @@ rect metal2 152.145 4.4 156.0 6.2
 rect metal1 147.88 1.0 149.19 5.965
 rect metal1 147.88 1.0 157.0 2.0
 rect via1 155.1 1.1 156.4 1.9
-rect metal2 155.0 1.0 156.5 29.5
+rect metal2 155.0 0 156.5 29.5
 rect via1 155.1 27.6 156.4 29.4
 rect metal1 151.91 3.4 152.2 3.89
 rect metal1 151.78 6.71 152.34 7.9
@@ -300,7 +321,8 @@ port_label VBC 3 metal2 86.0 0 88.0 1.0
 port_label LS 4 metal3 $x1 0 $m1_right 1.0
 port_label LD 5 metal3 76.0 0 84.0 1.0
 port_label VDD 6 metal4 [expr {$right_edge - 1.0}] 36.5 $right_edge 38.5
-port_label VSS 7 metal2 36.0 0 39.0 1.0
+port_label VSS 7 metal2 155.0 0 156.5 1.0
+port_label VSSRF 8 metal2 36.0 0 39.0 1.0
 
 select top cell
 gds write lna_cascode

@@ -141,6 +141,77 @@ def test_supply_coupling_by_hand():
     assert model.supply_coupling(p, F, AROUND)[0] == pytest.approx(-y_coil * z_vdd * 1j * W * 0.5e-12)
 
 
+def test_supply_coupling_with_the_ground_return_in_the_feed():
+    # the supply's path from the chip's VDD to its VSS runs through the board and the return
+    p = {"c_dd": 1.0, "r_dd": 8.0, "c_x": 0.5e-12}
+    around = model.Surroundings(**(AROUND.__dict__ | {"return_l": 0.2e-9, "return_r": 0.06}))
+    y_coil = 1 / (1j * W * 14.5e-9 + W * 14.5e-9 / 12)
+    z_vdd = 1 / (1 / (0.1 + 0.06 + 1j * W * 1.2e-9) + 1 / 8.0)
+    assert model.supply_coupling(p, F, around)[0] == pytest.approx(-y_coil * z_vdd * 1j * W * 0.5e-12)
+
+
+def test_rf_ground_return_in_series_with_the_pad_and_the_source_junction():
+    around = model.Surroundings(**(AROUND.__dict__ | {"return_l": 0.1e-9, "return_r": 0.03, "rf_return_ratio": 4.0}))
+    z_rf = 4 * (0.03 + 1j * W * 0.1e-9)
+
+    # pad alone at RFIN, with the gate path open (no Cblk)
+    p = STAGE1 | {"c_blk": 1e-30, "g_pad": 2e-3, "c_pad": 0.2e-12}
+    y, _ = model.stage1(p, F, around, T0)
+    y_pad = 2e-3 + 1j * W * 0.2e-12
+    assert y[0, 0, 0] == pytest.approx(1 / (1 / y_pad + z_rf), rel=1e-6)
+
+    # the source junction's branch reaches the gate loop through the same return
+    p = STAGE1 | {"c_sb": 0.3e-12}
+    z_coil = 1j * W * 1.2e-9 + W * 1.2e-9 / 12
+    z_s = 1 / (1 / z_coil + 1 / (1 / (1j * W * 0.3e-12) + z_rf))
+    z_gate = 2 + 1 / (1j * W * 0.3e-12) + (1 + 1e11 / (1j * W)) * z_s
+    y, _ = model.stage1(p, F, around, T0)
+    assert 1 / y[0, 0, 0] == pytest.approx(z_gate, rel=1e-6)
+
+    # at zero return both branches are as before
+    y_zero, _ = model.stage1(p, F, AROUND, T0)
+    y_none, _ = model.stage1(p, F, model.Surroundings(**(AROUND.__dict__ | {"return_l": 0.0, "return_r": 0.0})), T0)
+    assert y_none[0] == pytest.approx(y_zero[0])
+
+
+FIXTURE_RETURN = """.param code=8 iref_scale=1
+.param l_return=0.1n r_return=0.03
+.subckt rf_ground_return VSSRF
+lreturn VSSRF mid {4*l_return}
+rreturn mid 0 {max(4*r_return, 1u)}
+.ends rf_ground_return
+"""
+
+
+def test_ground_return_from_the_fixture_and_its_overrides(tmp_path):
+    path = tmp_path / "fixture.sp"
+    path.write_text(FIXTURE_RETURN)
+    assert model.ground_return(path) == pytest.approx((0.1e-9, 0.03, 4.0))
+    assert model.ground_return(path, {"l_return": "2e-10", "r_return": "0.06"}) == pytest.approx((0.2e-9, 0.06, 4.0))
+    assert model.ground_return(path, {"l_return": "0"}) == pytest.approx((0.0, 0.03, 4.0))
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("l_return=0.1n ", ""),
+    lambda text: text.replace("{4*l_return}", "{2*l_return}"),
+    lambda text: text.replace("{4*l_return}", "0.4n"),
+    lambda text: text.replace(".subckt rf_ground_return", ".subckt other"),
+    lambda text: text.replace("0.03", "-0.03"),
+])
+def test_missing_or_garbled_ground_return_fails(tmp_path, damage):
+    path = tmp_path / "fixture.sp"
+    path.write_text(damage(FIXTURE_RETURN))
+    with pytest.raises(ModelError):
+        model.ground_return(path)
+
+
+def test_unknown_return_override_fails(tmp_path):
+    path = tmp_path / "fixture.sp"
+    path.write_text(FIXTURE_RETURN)
+    with pytest.raises(ModelError):
+        model.ground_return(path, {"l_retrun": "1e-10"})
+
+
 # Laws
 
 def test_power_law_coefficients_and_their_use():

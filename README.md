@@ -96,12 +96,14 @@ the extracted netlist. The pictures are made by `make pictures`.
 |---|---|---|
 | ![lna_cascode](doc/layout_lna_cascode.png) | ![lna_bias](doc/layout_lna_bias.png) | ![lna_trimdac](doc/layout_lna_trimdac.png) |
 
-lna_cascode holds M1 (60 fingers of 5 um) with M2 beside it in one guard ring, the six Cblk
-units in a column on the RFIN edge, Rg, the load's de-Q and its triode compensation device,
-the supply decap, and two parts added on the extracted cell: a 20 kohm bleed that gives RFIN
-a DC level behind the module's series C (`doc/note_rfin_bleed.rst`), and a 48 ohm, 105 fF
-damping from RFIN to VSS that keeps the input's real part positive up to 20 GHz
-(`doc/note_input_stability.rst`). lna_trimdac holds its 57 units in one common-centroid array
+lna_cascode holds M1 (60 fingers of 5 um) in a VSSRF guard ring over the substrate-cut marker,
+M2 above it in a VSS ring of its own, the six Cblk units in a column on the RFIN edge, Rg, the
+load's de-Q and its triode compensation device, the supply decap, and two parts added on the
+extracted cell: a 20 kohm bleed that gives RFIN a DC level behind the module's series C
+(`doc/note_rfin_bleed.rst`), and a 48 ohm, 105 fF damping from RFIN to VSSRF that keeps the
+input's real part positive up to 20 GHz (`doc/note_input_stability.rst`). The bleed, the
+damping and M1's ring return on VSSRF rather than VSS, so that the load current's bounce on the
+package's downbonds stays out of the gate loop (`doc/note_package_return.rst`). lna_trimdac holds its 57 units in one common-centroid array
 with a ring of dummies. lna_bias holds the p-channel mirror interdigitated in one row with end
 dummies. The extraction is capacitance only, so gate and wiring resistance are not simulated.
 
@@ -109,14 +111,15 @@ dummies. The extraction is capacitance only, so gate and wiring resistance are n
 
 | pin | kind | function |
 |---|---|---|
-| VDD, VSS | supply | 1.62-1.98 V |
+| VDD, VSS | supply | 1.62-1.98 V; VSS is the ground of the load, the bias and stage 2, bonded down to the exposed pad |
+| VSSRF | ground | ground of the input (the pad's ESD, the bleed, the damping and M1's substrate ring), bonded on its own beside LS |
 | RFIN | RF input | DC-blocked on chip and held at 0 V by 20 kohm; to the module network through the pad |
 | RFOUT | RF output | DC-blocked on chip; to the mixer input |
 | IREF | current input | 50 uA into the pin, +-20 %; the pin stays below 0.9 V |
 | EN | digital input | 1 turns the amplifier on; CMOS levels at VDD |
 | TRIM3..TRIM0 | digital inputs | trim code, TRIM3 the MSB; reset code 8; 5.5 mA falls near code 7 at nominal IREF |
 
-The RFIN pad in the benches holds the pad's ESD diodes (kit diodes to VDD and VSS) beside
+The RFIN pad in the benches holds the pad's ESD diodes (kit diodes to VDD and VSSRF) beside
 0.12 pF of metal, behind a 1 nH bond wire. The IP has no logic. EN and TRIM are static pins
 decoded by transistor switches inside lna_trimdac and lna_bias, so the logic parts of the
 specification (the self-checking bench, the Icarus reset test, the OpenROAD flow and the logic
@@ -128,12 +131,14 @@ Two commands do everything on a fresh machine with the SKY130 PDK, ngspice, Magi
 KLayout and signoff:
 
 ```
-make            # main job: the three layouts, gate simulations at tt, ss_hot, ff_cold on the
-                # extracted lna_cascode, then the match synthesis into build/match/
+make            # main job: the Python packages if one is missing, the three layouts, gate
+                # simulations at tt, ss_hot, ff_cold on the extracted lna_cascode, then the
+                # match synthesis into build/match/
 make test       # pytest, then signoff run on each configuration in signoff/, then the pending list
 ```
 
-`.ci/run` installs the Python packages and system tools first, then runs both. `make match`
+Both install the packages of `pyproject.toml` from PyPI when one of them does not import.
+`.ci/run` checks for the system tools first, then runs both. `make match`
 copies the synthesised network to `module/match.sp`, which must be done and committed whenever
 lna_cascode changes, since a [[rebuilt]] entry holds the committed file to the built one.
 `make pictures` renders the layout pictures in `doc/` with `$PYTHON_EXE` (a Python with the
