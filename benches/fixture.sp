@@ -57,13 +57,11 @@ xesd RFIN VDD VSS esd_pad
 
 * ground returns to the module ground
 * The chip's VSS reaches the module ground through the exposed pad's
-* downbonds, nominally 0.1 nH and 0.03 ohm for four of about 0.4 nH and
-* 0.12 ohm in parallel; VSSRF has one such downbond of its own. The return is
-* held at zero until the gate is fitted again with it and the network
-* regenerated. The resistors have a
+* downbonds: 0.1 nH and 0.03 ohm stand for four of about 0.4 nH and 0.12 ohm
+* in parallel. VSSRF has one such downbond of its own. The resistors have a
 * floor of 1 uohm, since ngspice sets a zero resistor to 1e-12 ohm and the
 * operating point then fails on a singular matrix.
-.param l_return=0 r_return=0
+.param l_return=0.1n r_return=0.03
 .subckt ground_return VSS
 lreturn VSS mid {l_return}
 rreturn mid 0 {max(r_return, 1u)}

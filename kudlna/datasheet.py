@@ -9,8 +9,8 @@ from pathlib import Path
 from kudlna.datasheet_inputs import (
     LINEARITY_LOADS, TARGET_MA, TYPICAL_CORNER, DatasheetError, Row, curve_files, load_model,
     model_at_centre, model_call, model_corners, model_parameters_path, model_temperature, model_trim,
-    nominal, read_config, read_curves, read_figures, read_linearity, read_pending, read_report, read_sizes,
-    read_values, run_identity, typical_point, worst_points,
+    nominal, package_conditions, read_config, read_curves, read_figures, read_linearity, read_pending, read_report,
+    read_sizes, read_values, run_identity, typical_point, worst_points,
 )
 from kudlna.datasheet_plots import PLOTS, plot_nf, plot_sparams, plot_temperature, plot_trim
 from kudlna.datasheet_tables import (
@@ -142,7 +142,10 @@ def _pins(data, facts):
         "|---|---|---|---|---|---|---|",
         f"| VDD | supply | supply, fed through the bond wire | {number(vdd_low)} | {number(facts.corner['vdd'])} "
         f"| {number(vdd_high)} | V |",
-        "| VSS | ground | ground and substrate | | 0 | | V |",
+        "| VSS | ground | ground of the load, the bias and stage 2, and of the substrate outside M1's ring; "
+        "to the exposed pad | | 0 | | V |",
+        "| VSSRF | ground | ground of the input: the pad's ESD, the bleed, the damping and M1's substrate ring; "
+        "bonded on its own beside LS | | 0 | | V |",
         "| RFIN | RF input | from the module network through the pad; DC-blocked on chip and held at 0 V "
         "by 20 kohm | | | | |",
         "| RFOUT | RF output | to the mixer input (250 fF // 2 kohm); DC-blocked on chip | | | | |",
@@ -180,7 +183,7 @@ def _conditions(data, facts):
         f"| temperature | {number(corner['temp'])} C (range {number(temp_low)} to {number(temp_high)} C) |",
         f"| IREF | {number(IREF_UA)} uA (range x{number(iref_low)} to x{number(iref_high)}) |",
         f"| trim code | the trimmed code ({facts.typical.code} at tt) |",
-        "| source | 50 ohm through the module network, the 1 nH bond wire and the RFIN pad |",
+        "| source | 50 ohm through the module network and the package below |",
         "| load | mixer model 250 fF // 2 kohm, plus the 50 ohm port in S-parameter and noise benches |",
         "",
         f"Minimum and maximum are taken over these corners and IREF from x{number(iref_low)} to "
@@ -189,6 +192,22 @@ def _conditions(data, facts):
         "| corner | process | VDD (V) | temperature (C) | resistors | capacitors |",
         "|---|---|---|---|---|---|",
         *corners,
+        "",
+    ]
+
+
+def _package(data, facts):
+    return [
+        "## Package",
+        "",
+        "Every figure on this page holds with the amplifier in this package, which every bench holds. "
+        "The chip's VSS reaches the module ground only through the downbonds, and the 50 ohm source, the "
+        "module network and the degeneration coil return to the module ground. The return's crossings at "
+        "zero and at twice its figure are recorded in doc/crossings.rst.",
+        "",
+        "| part | model |",
+        "|---|---|",
+        *(f"| {part} | {value} |" for part, value in data["package"]),
         "",
     ]
 
@@ -349,7 +368,7 @@ def _run(data, facts):
     return lines
 
 
-SECTIONS = (_heading, _pins, _conditions, _electrical, _curves, _linearity, _layout, _touchstone, _run)
+SECTIONS = (_heading, _pins, _conditions, _package, _electrical, _curves, _linearity, _layout, _touchstone, _run)
 
 
 def render(data):
@@ -466,6 +485,7 @@ def generate(args):
         "sizes": read_sizes(args.sizes, list(config.drawn), args.block_runs),
         "pictures": pictures,
         "pending": pending,
+        "package": package_conditions(model),
     }
     images = {
         "sparams": plot_sparams(curves, rows["gain_band"].minimum, rows["s11_band"].maximum),

@@ -339,6 +339,34 @@ def read_curves(run, point, reasons):
 
 # ---- model ------------------------------------------------------------------------
 
+def package_conditions(model, root=Path(".")):
+    """The package and coils that every bench holds, as rows of the datasheet, read from the fixture and the top."""
+    fixture = Path(root) / "benches" / "fixture.sp"
+    try:
+        around = model.surroundings(Path(root))
+        text = fixture.read_text()
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"package conditions: {error}") from None
+    pad = re.search(r"(?im)^cpad\s+\S+\s+\S+\s+(\S+)", text)
+    diodes = re.findall(r"(?im)^xd\w*\s.*\barea=(\S+)", text)
+    if not pad or len(diodes) != 2 or len(set(diodes)) != 1:
+        raise DatasheetError(f"{fixture}: no pad metal or not two ESD diodes of one area")
+    pad_pf = model.spice_number(pad[1]) * 1e12
+    rf_ratio = around.rf_return_ratio
+    return [
+        ("RFIN bond wire", f"{around.bond_l * 1e9:g} nH, {around.bond_r:g} ohm"),
+        ("RFIN pad", f"{pad_pf:g} pF of metal and the kit's ESD diodes of {diodes[0]} um^2 to VDD and to VSSRF"),
+        ("VDD bond wire", f"{around.feed_l * 1e9:g} nH, {around.feed_r:g} ohm from the board's supply"),
+        ("VSS return", f"the exposed pad's downbonds in parallel, {around.return_l * 1e9:g} nH and "
+                       f"{around.return_r:g} ohm, to the module ground"),
+        ("VSSRF return", f"one downbond of its own beside LS, {rf_ratio * around.return_l * 1e9:g} nH and "
+                         f"{rf_ratio * around.return_r:g} ohm, to the module ground"),
+        ("degeneration coil", f"{around.ls * 1e9:g} nH, Q 12, from LS to the module ground"),
+        ("load coil", f"{around.ld * 1e9:g} nH, Q 12, from the chip's VDD to LD"),
+        ("mixer input", f"{around.mixer_c * 1e15:g} fF // {around.mixer_r / 1e3:g} kohm on the chip's VSS"),
+    ]
+
+
 def load_model():
     try:
         from kudlna import model

@@ -223,3 +223,30 @@ def test_model_offset_words():
     # the caption gives model minus transistors, so a negative difference reads below
     assert datasheet._offset(0.0512) == "0.05 dB above"
     assert datasheet._offset(-0.138) == "0.14 dB below"
+
+
+def test_package_conditions_of_the_committed_fixture():
+    from kudlna import model
+    rows = dict(inputs.package_conditions(model, Path(__file__).parent.parent))
+    assert rows["VSS return"].startswith("the exposed pad's downbonds in parallel, 0.1 nH and 0.03 ohm")
+    assert rows["VSSRF return"].startswith("one downbond of its own beside LS, 0.4 nH and 0.12 ohm")
+    assert rows["RFIN pad"].startswith("0.12 pF of metal")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("cpad RFIN VSS 0.12p", "* no pad metal"),
+    ("xdnw RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area=20", "xdnw RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area=30"),
+    ("{4*l_return}", "0.4n"),
+])
+def test_package_conditions_of_a_garbled_fixture_fail(tmp_path, old, new):
+    from kudlna import model
+    root = Path(__file__).parent.parent
+    for name in ("cells/kudlna.sp", "module/match.sp", "benches/fixture.sp"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(root / name, tmp_path / name)
+    fixture = tmp_path / "benches/fixture.sp"
+    text = fixture.read_text()
+    assert old in text
+    fixture.write_text(text.replace(old, new))
+    with pytest.raises(DatasheetError):
+        inputs.package_conditions(model, tmp_path)
