@@ -176,3 +176,132 @@ five corners at most; its mu (1.116) lies within 0.002 of the fifth corner's. Th
 the crossings is at ff, 85 C, 1.62 V with res and cap high: 11.9 dB of S21 and 11.4 dB in the
 transient, 1.9 dB and 1.4 dB above the 10 dB limit. Its cause has not been analysed; it is
 listed here and not kept as a row.
+
+Third round: the package
+------------------------
+
+Run on 2026-12-24 on commit 9c14924, the first with the package's ground return in every bench
+(0.1 nH and 0.03 ohm from the chip's VSS, VSSRF on a downbond of its own, and the network
+regenerated with it). ``make crossings`` now also runs the sp and trimmed benches at all five
+corners and three reference currents with the return at zero and at twice its nominal figure.
+The four crossings of supply, temperature and passives first, at the nominal return:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Q_BP
+     - DAC step (uA)
+     - settle (us)
+     - PM (deg)
+     - S21 min (dB)
+     - S11 max (dB)
+     - NF max (dB)
+     - mu min
+     - tran gain (dB)
+     - trim error (%)
+   * - ss, -20 C, 1.98 V
+     - 4.21
+     - 155
+     - 3.89
+     - 57.6
+     - 15.06
+     - -13.82
+     - 2.09
+     - 1.105
+     - 14.33
+     - 1.69
+   * - ff, 85 C, 1.62 V, high
+     - 4.25
+     - 145
+     - 4.01
+     - 64.6
+     - 12.05
+     - -12.64
+     - 3.08
+     - 1.105
+     - 11.51
+     - 1.06
+   * - ss, -20 C, low
+     - 4.25
+     - 135
+     - 2.41
+     - 62.8
+     - 13.81
+     - -13.86
+     - 2.15
+     - 1.117
+     - 12.96
+     - 1.69
+   * - ss, 85 C, low
+     - 4.43
+     - 144
+     - 2.43
+     - 62.3
+     - 13.83
+     - -13.58
+     - 2.88
+     - 1.116
+     - 13.03
+     - 1.69
+
+Every figure is within its row's limit. The return raises the gate's Q_BP by about 0.7, and
+ss, 85 C, low at IREF x0.8 reaches 4.43 against the gate_q row's 4.5. The gate_q row of
+``signoff/kudlna.toml`` runs at nominal IREF only, where that corner gives 4.22.
+
+The return's crossings, after the production trim. Each figure is the worst over IREF x0.8,
+x1.0 and x1.2, which is x0.8 for S11 everywhere except ff_cold, where it is x1.0 with no return
+and at the nominal return. The nominal column is ``signoff run signoff/kudlna.toml`` on the
+same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S11 max, no return (dB)
+     - S11 max, nominal (dB)
+     - S11 max, twice (dB)
+     - S21 min, no return (dB)
+     - S21 min, nominal (dB)
+     - S21 min, twice (dB)
+   * - tt
+     - -17.02
+     - -14.14
+     - -11.86
+     - 13.94
+     - 14.13
+     - 14.23
+   * - ss_hot
+     - -16.06
+     - -12.99
+     - **-10.65**
+     - 14.81
+     - 15.00
+     - 15.09
+   * - ss_cold
+     - -16.53
+     - -13.49
+     - -11.13
+     - 14.68
+     - 14.86
+     - 14.94
+   * - ff_cold
+     - -15.55
+     - -14.53
+     - -13.11
+     - 13.98
+     - 14.20
+     - 14.32
+   * - ss_hot_low
+     - -16.18
+     - -13.58
+     - -11.48
+     - 13.61
+     - 13.83
+     - 13.98
+
+S11 over the band holds the -10 dB budget at twice the return, by 0.65 dB at ss_hot with IREF
+x0.8, the worst case as the review found it. The worst noise figure is 2.89, 2.92 and 2.99 dB
+(ss_hot) and mu stays at 1.106 or more at all three returns. No case missed, so none is kept
+as a row. The return's own figure is not a corner of ``signoff/kudlna.toml``; its nominal value
+is in every bench, and this record holds the other two.

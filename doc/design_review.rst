@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work, and a second reading of the plan added four
-cases. This table keeps each finding with its fix and with the test or run that covers it
+The plan was reviewed before design work, a second reading of the plan added four cases, and
+later reviews took the landed design and the plan beyond the specification. This table keeps each finding with its fix and with the test or run that covers it
 today. A run named here is a signoff run of ``signoff/kudlna.toml`` unless it says otherwise.
 
 First review
@@ -195,6 +195,80 @@ row says otherwise.
      - ``make crossings`` adds one corner a crossing in a configuration of its own under
        ``build/crossings``, and reaches ss at -20 C and 1.98 V through ``--at vdd=1.98``.
      - The runs in ``doc/crossings.rst``.
+
+Review of the built specification and of the split plan
+--------------------------------------------------------
+
+Once the specification was built, a reading of the landed design with runs at tt, a review of
+the plan beyond it, and a second review after that plan was split found the cases below on the
+package. The same reviews found the cases on M1's gate resistance (G2, P5, Q3), the output's
+clipping and the low-gain setting (G3, P1, P2, Q4) and the detector (P4, Q5). Those are not
+built yet, and get their rows with the work that builds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Every bench tied the chip's VSS to the bench ground. A 0.2 nH, 0.05 ohm return from the
+       chip's VSS to the module ground took S11 from -15.8 to -7.7 dB at tt.
+     - blocks s11_band
+     - The fixture's package, which every bench uses, returns the chip's VSS to the module
+       ground through ``l_return`` and ``r_return`` (nominal 0.1 nH and 0.03 ohm for the exposed
+       pad's downbonds in parallel). The gate is fitted with it and the network regenerated.
+     - Every row of ``signoff run signoff/kudlna.toml`` with the return at its nominal figure
+       (worst S11 after trim -12.99 dB at ss_hot, IREF x0.8).
+   * - P3
+     - With the degeneration coil on a return of its own, the package still took S11 from
+       -15.0 to -8.3 dB at ff_cold with 0.2 nH, since stage 1's load current closes through the
+       decap and the downbonds.
+     - blocks s11_band at the return's crossings
+     - The degeneration coil returns to the module ground at its own pin (MGND of the top). The
+       input's ground returns apart from the load's (G5), and the S11 budget holds -10 dB with
+       the return at zero and at twice its figure.
+     - The return's crossings in ``doc/crossings.rst``: worst S11 after trim -15.55 dB at zero
+       and -10.65 dB at twice the return.
+   * - G4
+     - Over every corner, with the degeneration coil on its own return, S11 was -10.35 dB with
+       0.1 nH and -7.43 dB with 0.2 nH, both at ss_hot with IREF x0.8. ff_cold was the least
+       sensitive corner.
+     - blocks s11_band at twice the return
+     - As G1, P3 and G5, with the return's crossings at every corner (Q1).
+     - The return's crossings at all five corners and three IREF in ``doc/crossings.rst``.
+   * - G5
+     - The return reached the gate loop through what RFIN and M1 share with ground (the pad,
+       its ESD, the damping, the bleed and the bodies), not through the decap.
+     - the planned fix moved the wrong parts
+     - lna_cascode has a second ground pin, VSSRF, beside LS, with a downbond of its own. The
+       pad's ESD and metal, the bleed, the damping and M1's substrate ring are on it, over the
+       substrate-cut marker. M2 keeps its body on VSS in a ring of its own, because its drain
+       junction on LD put the output's swing on VSSRF (``doc/note_package_return.rst``).
+     - The split runs in ``doc/note_package_return.rst``; lvs of lna_cascode, which holds M1's
+       body on VSSRF and M2's on VSS; the return's crossings.
+   * - Q1
+     - The return's crossings were planned at tt and ff_cold, the two least sensitive corners.
+     - hides the case that fails
+     - ``make crossings`` runs the sp and trimmed benches at all five corners and three IREF with
+       the return at zero and at twice its nominal figure.
+     - ``doc/crossings.rst``, third round.
+   * - Q2
+     - The package with its nominal return moves S21 by up to 1.1 dB and changes the fitted gate,
+       so it cannot land alone while the model has no return and [[rebuilt]] holds the old
+       network.
+     - a commit would fail CI
+     - The package landed first with its return at zero, together with VSSRF and the model's
+       return elements (commit c75dc80), so that the network kept its parts and only its header
+       line was rewritten; the nominal return then came with the regenerated network in one
+       commit (9c14924).
+     - At c75dc80 ``signoff sim`` at tt: sp S11 at code 8 -15.69 dB against -15.81 dB on
+       a6107cb (the redrawn lna_cascode, with no return), S21 at 2.44 GHz 0.02 dB higher;
+       trimmed, model, startup, dac, loop and gate with every row met; pytest passed. CI ran
+       once, on a clean clone of the last commit of the issue.
 
 Found while building
 --------------------

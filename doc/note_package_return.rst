@@ -68,5 +68,10 @@ Fix
 
 M1 sits alone in a VSSRF ring over the substrate-cut marker, with the bleed's and the damping's
 ground ends and the pad's ESD on VSSRF. M2 has a VSS ring of its own, and VSS carries the decap,
-the de-Q, Cvbc and the rest of the substrate. The fixture holds the return at zero until the
-gate is fitted again with the package and ``make match`` regenerates the network.
+the de-Q, Cvbc and the rest of the substrate. The gate was fitted again with the package, and
+``make match`` regenerated the network (the module's share of the gate C went from 10 to 9 pF).
+With the return at its nominal figure, the extracted core after trim gave a worst S11 of
+-12.99 dB (ss_hot, IREF x0.8) in ``signoff run signoff/kudlna.toml`` at all five corners on
+commit 9c14924. The return still lifts the gate's Q_BP at the board side, from 3.52 at worst
+(ss_hot_low, in the run on 806ac8c) to 4.28 (ss_hot), against the gate_q row's 4.5. The return's crossings
+at zero and twice its figure are in ``doc/crossings.rst``.

@@ -28,51 +28,53 @@ Magic; the second stage is still a schematic.
 ## Results
 
 Every figure below comes from one `signoff run signoff/kudlna.toml` (signoff 1.6c) on
-2026-12-24, on commit 806ac8c. Its verdict is SIGNOFF PASS; the one row open in
+2026-12-24, on commit 9c14924. Its verdict is SIGNOFF PASS; the one row open in
 `signoff/pending` is the project's own, lna_fb's layout, under which signoff judges nothing.
 `doc/datasheet.md` is generated from the same run. Every row
 simulates the extracted layouts of lna_cascode, lna_bias and lna_trimdac (capacitance only)
 and the schematic of lna_fb with its estimated wire loads, so the status column says
-"extracted core". "After trim" rows use the code that the production trim picks at 27 C and
+"extracted core". Every bench holds the amplifier in its package (see Package below), with the
+ground return at its nominal 0.1 nH and 0.03 ohm. "After trim" rows use the code that the production trim picks at 27 C and
 1.8 V, over the corners tt, ss_hot, ss_cold, ff_cold and ss_hot_low (ss, 1.62 V, 85 C, res and
 cap low, a crossing kept as a fifth corner) and IREF x0.8, x1.0, x1.2.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| gain_band: S21 over 2.36-2.5 GHz, after trim | >= 10 dB | 13.59 dB | ss_hot_low, IREF x0.8 | met, extracted core |
-| gain_2g44_low: S21 at 2.44 GHz, after trim | >= 10 dB | 13.81 dB | ss_hot_low, IREF x0.8 | met, extracted core |
-| gain_spread_db: spread of S21 at 2.44 GHz, after trim | <= 3 dB | 1.42 dB | over all | met, extracted core |
+| gain_band: S21 over 2.36-2.5 GHz, after trim | >= 10 dB | 13.83 dB | ss_hot_low, IREF x0.8 | met, extracted core |
+| gain_2g44_low: S21 at 2.44 GHz, after trim | >= 10 dB | 14.06 dB | ss_hot_low, IREF x0.8 | met, extracted core |
+| gain_spread_db: spread of S21 at 2.44 GHz, after trim | <= 3 dB | 1.39 dB | over all | met, extracted core |
 | gain_spread_untrimmed_db: the same at reset code 8 (printed) | none | 3.89 dB | over all | printed |
-| s11_band: S11 over the band, after trim | <= -8 dB | -14.78 dB | ss_hot, IREF x0.8 | met, extracted core |
-| nf_band: noise figure over the band, after trim | <= 4.5 dB | 2.85 dB | ss_hot, IREF x0.8 | met, extracted core |
-| mu_stability: mu over 0.1-20 GHz, module and bare core | >= 1 | 1.106 | ff_cold, IREF x0.8 | met, extracted core |
+| s11_band: S11 over the band, after trim | <= -8 dB | -12.99 dB | ss_hot, IREF x0.8 | met, extracted core |
+| nf_band: noise figure over the band, after trim | <= 4.5 dB | 2.92 dB | ss_hot, IREF x0.8 | met, extracted core |
+| mu_stability: mu over 0.1-20 GHz, module and bare core | >= 1 | 1.107 | ff_cold, IREF x0.8 | met, extracted core |
 | dac_monotonic: least DAC step, 30 mismatch samples | >= 0 uA | 160 uA | tt, sample 24 | met, extracted core |
 | idd_typical: supply current after trim | <= 11 mA | 5.61 mA | tt, IREF x1.2 | met, extracted core |
-| trim_cover: trimmed current from 5.5 mA | <= 3 % | 1.65 % | ss_hot, IREF x1.2 | met, extracted core |
-| model_gain: model against transistors at 2.44 GHz | <= 0.5 dB | 0.056 dB | ss_hot | met, model against extracted core |
-| function_typical: transient gain, -30 dBm tone | >= 10 dB | 13.25 dB | tt, IREF x0.8 | met, extracted core |
-| function: the same at every corner | >= 10 dB | 12.84 dB | ss_hot_low, IREF x0.8 | met, extracted core |
+| trim_cover: trimmed current from 5.5 mA | <= 3 % | 1.69 % | ss_hot, IREF x1.2 | met, extracted core |
+| model_gain: model against transistors at 2.44 GHz | <= 0.5 dB | 0.038 dB | ff_cold | met, model against extracted core |
+| function_typical: transient gain, -30 dBm tone | >= 10 dB | 13.41 dB | tt, IREF x0.8 | met, extracted core |
+| function: the same at every corner | >= 10 dB | 13.03 dB | ss_hot_low, IREF x0.8 | met, extracted core |
 | loop_margin: stage-2 loop phase margin | >= 45 deg | 57.5 deg | ss_hot | met, extracted core |
-| startup: settling after EN rises | <= 10 us | 3.90 us | ss_cold, IREF x0.8 | met, extracted core |
-| s11_band_stretch (stretch) | <= -12 dB | -14.78 dB | ss_hot, IREF x0.8 | met, extracted core |
-| nf_typical_stretch (stretch) | <= 3 dB | 2.34 dB | tt, IREF x0.8 | met, extracted core |
+| startup: settling after EN rises | <= 10 us | 3.93 us | ss_cold, IREF x0.8 | met, extracted core |
+| s11_band_stretch (stretch) | <= -12 dB | -12.99 dB | ss_hot, IREF x0.8 | met, extracted core |
+| nf_typical_stretch (stretch) | <= 3 dB | 2.38 dB | tt, IREF x0.8 | met, extracted core |
 
 The project adds rows of its own for cases found in design review:
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| gate_q: fitted Q_BP at the board side of the RFIN pad | <= 4.5 | 3.52 | ss_hot_low | met, extracted core |
+| gate_q: fitted Q_BP at the board side of the RFIN pad | <= 4.5 | 4.28 | ss_hot | met, extracted core |
 | load_compensation_drive: Vgs of stage 1's compensation device | >= 1.5 V | 1.62 V | ss_hot | met, extracted core |
-| trim_cover_mismatch: trim over 30 mismatch samples | <= 3 % | 2.17 % | tt, IREF x1.2, sample 19 | met, extracted core |
+| trim_cover_mismatch: trim over 30 mismatch samples | <= 3 % | 2.24 % | tt, IREF x1.2, sample 30 | met, extracted core |
 
 The transient gain sits about 1 dB under the small-signal S21, because the function rows'
 -30 dBm tone is at the input 1 dB compression point (finding L2 in `doc/design_review.rst`).
-`make linearity` recorded an input P1dB of -29.65 dBm at tt into the port and the mixer, and
--31.05 dBm at worst (ff_cold, into the mixer alone), on the extracted core at the trimmed code
-(`doc/linearity.csv`, commit abc7808). IIP3 is -19.53 dBm at tt into the mixer alone and at
-ss_hot_low into the port; at tt into the port no pair of levels showed slopes of 1 and 3
-within what the transient resolves, so that figure stands in the record as failed, with
--19.13 dBm from the -45 dBm level alone (`doc/note_iip3_accuracy.rst`). Three budgets of the plan
+`make linearity` recorded an input P1dB of -29.90 dBm at tt into the port and the mixer, and
+-31.23 dBm at worst (ff_cold, into the mixer alone), on the extracted core in its package at the
+trimmed code (`doc/linearity.csv`, commit 9c14924). IIP3 is -19.74 dBm at tt into the mixer
+alone and -19.86 dBm at ss_hot_low into the port; at tt into the port no pair of levels showed
+slopes of 1 and 3 within what the transient resolves, so that figure stands in the record as
+failed, with -19.42 dBm from the -45 dBm level alone (`doc/note_iip3_accuracy.rst`). The target
+exits non-zero for that failed figure. Three budgets of the plan
 are not met, though no limit rests on them. The bias block draws about 0.27 mA against 0.2 mA
 (lna_bias's own bench, extracted, at tt). Settling after EN takes up to 3.9 us against the
 3 us budget. The trim range is tight at its ends, since ss_hot at IREF x0.8 trims to code
@@ -82,13 +84,13 @@ are not met, though no limit rests on them. The bias block draws about 0.27 mA a
 
 Each drawn block has a Magic script in `layout/`, its own configuration of kind analog in
 `signoff/`, and a bench that holds the block alone, loaded by a model of its next stage. The
-figures come from one `signoff run` of each configuration on 2026-12-24, on commit 806ac8c, at
+figures come from one `signoff run` of each configuration on 2026-12-24, on commit 9c14924, at
 tt, ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low), on
 the extracted netlist. The pictures are made by `make pictures`.
 
 | block | size (um) | drc, lvs, pex | own row | worst value |
 |---|---|---|---|---|
-| lna_cascode | 182.9 x 194.4 | pass | gate_q: Q_BP of the stage alone at the board side of the pad, <= 4.5 | 3.36 (ss_cold) |
+| lna_cascode | 182.9 x 194.4 | pass | gate_q: Q_BP of the stage alone at the board side of the pad, <= 4.5 | 4.06 (ss_cold) |
 | lna_bias | 77.0 x 64.7 | pass | load2_current_ratio: stage-2 load current per IBIAS, 20.7-27.3 | 22.16 (ss_cold) |
 | lna_trimdac | 71.1 x 41.5 | pass | dac_step: least IBIAS step between codes, >= 1.04 uA | 1.93 uA (ss_cold) |
 
@@ -125,6 +127,28 @@ decoded by transistor switches inside lna_trimdac and lna_bias, so the logic par
 specification (the self-checking bench, the Icarus reset test, the OpenROAD flow and the logic
 fault) do not apply.
 
+## Package
+
+Every figure here and in the datasheet holds with the amplifier in the package that
+`benches/fixture.sp` models, and every bench holds it. The 50 ohm source, the module network and
+the degeneration coil return to the module ground, and the chip's VSS reaches that ground only
+through the downbonds.
+
+| part | model |
+|---|---|
+| RFIN bond wire | 1 nH, 0.1 ohm |
+| RFIN pad | 0.12 pF of metal and the kit's ESD diodes of 20 um^2 to VDD and to VSSRF |
+| VDD bond wire | 1 nH, 0.1 ohm from the board's supply |
+| VSS return | the exposed pad's downbonds in parallel, 0.1 nH and 0.03 ohm (`l_return`, `r_return`) |
+| VSSRF return | one downbond of its own beside LS, four times that (0.4 nH, 0.12 ohm) |
+| degeneration coil | 1.2 nH, Q 12, from LS to the module ground |
+| mixer input | 250 fF // 2 kohm on the chip's VSS, where port 2 of the S-parameter benches sits |
+
+The return's figure is a nominal one for several downbonds in parallel. `make crossings` runs
+the sp and trimmed benches at every corner and IREF with the return at zero and at twice that
+figure, and `doc/crossings.rst` records the worst S11 over the band after trim as -15.55 dB with
+no return and -10.65 dB with twice the return (ss_hot, IREF x0.8).
+
 ## Using it
 
 Two commands do everything on a fresh machine with the SKY130 PDK, ngspice, Magic, netgen,
@@ -152,9 +176,10 @@ Three more targets run outside CI, each on the extracted netlists at the trimmed
 | `make linearity` | input P1dB and IIP3 at 2.44 GHz into `doc/linearity.csv` (committed, with its command and date) |
 | `make datasheet` | `doc/datasheet.md` and its plots, from the last `signoff run signoff/kudlna.toml` and the model's parameters in that run |
 
-`make touchstone` ran on 2026-12-24 on commit 806ac8c and wrote the five files, each of 150
-points (0.1-19.95 GHz at 40 a decade, and 2.36-2.5 GHz in 2.5 MHz steps), with S21 at 2.44 GHz from 13.92 dB
-(ss_hot_low) to 15.14 dB (ss_hot) on the extracted core.
+`make touchstone` ran on 2026-12-24 on commit 9c14924, with the package at its nominal return,
+and wrote the five files, each of 150 points (0.1-19.95 GHz at 40 a decade, and 2.36-2.5 GHz in
+2.5 MHz steps), with S21 at 2.44 GHz from 14.17 dB (ss_hot_low) to 15.36 dB (ss_hot) on the
+extracted core.
 
 ## The model and the production trim
 
