@@ -176,5 +176,5 @@ Every transistor figure above comes from one signoff 1.6c run of signoff/kudlna.
 
 These items are open in signoff/pending:
 
-- layout_lna_fb: stays a schematic until the specification is met, then is drawn
+- layout_lna_fb: not drawn yet; it is drawn when the four blocks are assembled into the macro with its LEF
 
