@@ -7,9 +7,10 @@ A bias mirror sets both stages from a reference current, and a 4-bit DAC on that
 the supply current to 5.5 mA in production. The input match is an off-chip Fano-Chebyshev
 band-pass network on the module, synthesised by `kudlna.match` from the gate impedance of the
 extracted first stage. A capacitive Norton transformer in that network turns the module's share
-of the gate's series C (10 pF) and brings Fano's source level of about 31 ohm to 50 ohm
-(`doc/note_match_norton.rst`). The first stage, the bias mirror and the trim DAC are drawn in
-Magic; the second stage is still a schematic.
+of the gate's series C (9 pF in the network that `make match` made on 9c14924, with the
+package) and brings Fano's source level of about 29 ohm to 50 ohm (`doc/note_match_norton.rst`).
+The first stage, the bias mirror and the trim DAC are drawn in Magic; the second stage is still
+a schematic.
 
 ```
  module (off-chip)                   pad   kudlna macro, VDD 1.62-1.98 V
