@@ -41,7 +41,8 @@ layout: $(LAYOUTS)
 .NOTPARALLEL:
 GATE_CSVS := $(foreach corner,$(GATE_CORNERS),build/match/gate_$(corner).csv)
 
-build/match/gate_%.csv: $(wildcard cells/*.sp) $(LAYOUTS) benches/gate.sp benches/fixture.sp kudlna/gate.py $(CONFIG)
+build/match/gate_%.csv: $(wildcard cells/*.sp) $(LAYOUTS) benches/gate.sp benches/fixture.sp kudlna/gate.py \
+  kudlna/deck.py kudlna/gate_resistance.py kudlna/trimmed.py $(CONFIG)
 	mkdir -p build/match
 	signoff sim $(CONFIG) gate --corner $*
 	cp $(GATE_SIMS)/$*/gate.csv $@

@@ -21,8 +21,8 @@ xdut ibias en vb1 vbc vbp vdd_chip vss_chip lna_bias
 * stage 1 as in lna_cascode, Ls and Ld as their series resistance
 * The cascode holds M1's drain at VDD less its own Vgs, as in the amplifier.
 xrg vb1 g1 0 sky130_fd_pr__res_high_po w=0.35 l=90
-xm1 cas g1 ls 0 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
-+ ad=43.5 as=45 pd=17.4 ps=28
+xm1 cas g1 ls 0 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=120
++ ad=43.5 as=44.2 pd=34.8 ps=40.4
 rls ls 0 1.53
 xm2 ld vbc cas 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 + ad=29 as=31 pd=12 ps=23

@@ -16,10 +16,14 @@ rls ls_r 0 1.53
 lld vdd_chip ld_r 14.5n
 rld ld_r ld 18.52
 
-* VB1 from lna_bias's replica, two of M1's fingers at 2.75 IBIAS of code 6
-ivb1 vdd_chip vb1 138u
+* VB1 from lna_bias's replica, four of M1's fingers at 3.0 IBIAS of code 6
+* The fingers are separate devices, as lna_bias draws and extracts them.
+ivb1 vdd_chip vb1 150u
 rvb1 vdd_chip vb1 10meg
-xnr vb1 vb1 vss_chip vss_chip sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xnr1 vb1 vb1 vss_chip vss_chip sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnr2 vb1 vb1 vss_chip vss_chip sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnr3 vb1 vb1 vss_chip vss_chip sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnr4 vb1 vb1 vss_chip vss_chip sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xc1a vb1 vss_chip sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1b vb1 vss_chip sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 cw_vb1 vb1 vss_chip 40f

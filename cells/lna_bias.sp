@@ -10,13 +10,13 @@
 xp0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * M1 replica branch
-* The replica is two of M1's 60 fingers of 5 um (1:30). A single finger would
-* halve the bias current, but the model puts it 11% below M1's fingers at the
-* same bias. xprep has 11 fingers (2.75 IBIAS, 138 uA) rather than 2.67 IBIAS,
-* because M1 with its wider array runs below its replica. One more finger
-* would centre tt on code 5 and leave ff at IREF x1.2 short of code 0.
-xprep VB1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
-xnr VB1 VB1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* The replica is four of M1's 120 fingers of 2.5 um (1:30). xprep has 12
+* fingers (3.0 IBIAS, 150 uA) because M1 runs below its replica at a given
+* code. The trim's ends then sit near codes 0 and 12 rather than 1 and 14
+* (ff_cold at IREF x1.2, ss_hot at IREF x0.8), which leaves room at the top
+* for mismatch.
+xprep VB1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=27.84 as=27.84 pd=198.96 ps=198.96
+xnr VB1 VB1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
 
 * VB1 filter, 3.6 pF, a pole near 90 MHz with the replica's 1/gm of 480 ohm
 xc1a VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -44,11 +44,13 @@ xrs1 RFIN RSN VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 xrs2 RFIN RSN VSS sky130_fd_pr__res_high_po_5p73 l=0.51
 xcs RSN VSSRF sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* input device: 60 fingers of 5 um at 13 uA/um, gm about 50 mS at 4.0 mA.
+* input device: 120 fingers of 2.5 um at 13 uA/um, gm about 50 mS at 4.0 mA.
 * The width is set by the match, not by noise: 200 um left Q_BP near 5 at the
 * board side of the pad, 300 um brings it to about 3.6 with Ls = 1.2 nH.
-xm1 CAS G1 LS VSSRF sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
-+ ad=43.5 as=45 pd=17.4 ps=28
+* 2.5 um fingers for the gate poly, fed from one end at L 0.15: about 3.5 ohm
+* for all 120 against 11.5 ohm for 60 of 5 um, which extraction leaves out.
+xm1 CAS G1 LS VSSRF sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=120
++ ad=43.5 as=44.2 pd=34.8 ps=40.4
 * cascode: 40 fingers, Miller gain gm1/gm2 about 1.2 with less capacitance on CAS
 xm2 LD VBC CAS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 + ad=29 as=31 pd=12 ps=23

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kudlna.datasheet_inputs import (
-    LINEARITY_LOADS, TARGET_MA, TYPICAL_CORNER, DatasheetError, Row, curve_files, load_model,
+    LINEARITY_LOADS, TARGET_MA, TYPICAL_CORNER, DatasheetError, Row, curve_files, gate_resistances, load_model,
     model_at_centre, model_call, model_corners, model_parameters_path, model_temperature, model_trim,
     nominal, package_conditions, read_config, read_curves, read_figures, read_linearity, read_pending, read_report,
     read_sizes, read_values, run_identity, typical_point, worst_points,
@@ -212,6 +212,25 @@ def _package(data, facts):
     ]
 
 
+def _gate_resistance(data, facts):
+    return [
+        "## Gate resistance",
+        "",
+        "The kit's nfet_01v8 has no gate resistance and the extraction is capacitance only, so "
+        "kudlna.gate_resistance computes the gate poly's resistance of M1 and M2 from the drawn fingers and "
+        "puts it between the gate net and the fingers in the netlist of every RF bench (sp, noise, rf_tran, "
+        "trimmed, model and gate). Each finger is fed from one end, since the kit's generator contacts the "
+        "fingers of a short gate at the top and the bottom in turn, so a finger adds Rsh W / 3L and one poly "
+        "contact. Rsh and the contact come from the extract section of the kit's Magic technology file at "
+        "the corner's resistor setting. The start-up, DAC and loop benches run without it.",
+        "",
+        "| corner | poly | M1 (ohm) | M2 (ohm) |",
+        "|---|---|---|---|",
+        *(f"| {corner} | {res} | {m1:.2f} | {m2:.2f} |" for corner, res, m1, m2 in data["gate_resistance"]),
+        "",
+    ]
+
+
 def _row_line(row, data):
     low, typ, high = summary(row)
     label = row.name + (" (stretch)" if row.stretch else "")
@@ -368,7 +387,7 @@ def _run(data, facts):
     return lines
 
 
-SECTIONS = (_heading, _pins, _conditions, _package, _electrical, _curves, _linearity, _layout, _touchstone, _run)
+SECTIONS = (_heading, _pins, _conditions, _package, _gate_resistance, _electrical, _curves, _linearity, _layout, _touchstone, _run)
 
 
 def render(data):
@@ -486,6 +505,7 @@ def generate(args):
         "pictures": pictures,
         "pending": pending,
         "package": package_conditions(model),
+        "gate_resistance": gate_resistances(run, config),
     }
     images = {
         "sparams": plot_sparams(curves, rows["gain_band"].minimum, rows["s11_band"].maximum),

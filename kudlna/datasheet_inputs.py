@@ -339,6 +339,19 @@ def read_curves(run, point, reasons):
 
 # ---- model ------------------------------------------------------------------------
 
+def gate_resistances(run, config):
+    """M1's and M2's gate resistance at each corner, as the trimmed bench printed them at nominal IREF."""
+    rows = []
+    for corner in config.corners:
+        path = curve_files(run, nominal(corner["name"]))["figures"]
+        figures = read_figures(path)
+        missing = [name for name in ("m1_gate_ohm", "m2_gate_ohm") if name not in figures]
+        if missing:
+            raise DatasheetError(f"{path}: no {' or '.join(missing)}")
+        rows.append((corner["name"], corner.get("res", "typical"), figures["m1_gate_ohm"], figures["m2_gate_ohm"]))
+    return rows
+
+
 def package_conditions(model, root=Path(".")):
     """The package and coils that every bench holds, as rows of the datasheet, read from the fixture and the top."""
     fixture = Path(root) / "benches" / "fixture.sp"

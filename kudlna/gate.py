@@ -1,14 +1,16 @@
 """Gate impedance: the gate bench's wrdata, the CSV that the match reads, and the series RLC fit."""
 
+import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
+from kudlna import deck
 from kudlna.fano import FIT_BAND_HZ, _check_band, center_frequency
+from kudlna.trimmed import BenchError
 
 CSV_HEADER = "freq_hz,re_ohm,im_ohm"
 MIN_FIT_POINTS = 5
@@ -171,12 +173,16 @@ def write_csv(path, freq_hz, z_ohm):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("kudlna.gate: SIGNOFF_DIR is not set (run as the gate bench's post)", file=sys.stderr)
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kudlna.gate")
+    parser.add_argument("bench", help="the deck benches/BENCH.sp, which writes gate_z.txt")
+    args = parser.parse_args(argv)
+    try:
+        folder, lines = deck.run(args.bench)
+    except BenchError as error:
+        print(f"kudlna.gate: {error}", file=sys.stderr)
         return 1
-    folder = Path(folder)
+    print("\n".join(lines))
     try:
         freq_hz, z_ohm = read_wrdata(folder / "gate_z.txt")
         write_csv(folder / "gate.csv", freq_hz, z_ohm)

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from kudlna import trim
-from kudlna.trimmed import BenchError, NgspiceTester, run_bench
+from kudlna.trimmed import BenchError, NgspiceTester, bench_inputs, run_bench
 
 SOURCE_OHM = 50.0
 
@@ -506,10 +506,13 @@ def read_rows(path):
 
 def run(args):
     try:
-        header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
         corner = os.environ["SIGNOFF_CORNER"]
+        header, netlist, folder = bench_inputs()
     except KeyError as missing:
         print(f"kudlna.linearity: {missing.args[0]} is not set (run under signoff)", file=sys.stderr)
+        return 1
+    except BenchError as error:
+        print(f"kudlna.linearity: {error}", file=sys.stderr)
         return 1
     with_iip3 = corner in args.iip3_corners.split(",")
 

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from kudlna import model, rf, trim
-from kudlna.trimmed import (BENCHES, TRIM_TEMP, TRIM_VDD, BenchError, NgspiceTester, deck_body, figures,
-                            header_params, run_bench, run_ngspice, write_deck)
+from kudlna.trimmed import (BENCHES, TRIM_TEMP, TRIM_VDD, BenchError, NgspiceTester, bench_inputs, deck_body,
+                            figures, header_params, run_bench, run_ngspice, write_deck)
 
 BLOCK_FIGURES = ["idd_dac_ma", "idd_bias_ma", "idd_stage1_ma", "idd_stage2_ma", "ibias_ua"]
 DRIVES = 4
@@ -195,13 +195,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kudlna.modelbench")
     parser.parse_args(argv)
     try:
-        header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
         corner = os.environ["SIGNOFF_CORNER"]
         temp_c, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder = bench_inputs()
     except KeyError as missing:
         print(f"kudlna.modelbench: {missing.args[0]} is not set (run under signoff)", file=sys.stderr)
         return 1
-    folder = Path(folder)
+    except BenchError as error:
+        print(f"kudlna.modelbench: {error}", file=sys.stderr)
+        return 1
     iref_ua = 50.0 * float(os.environ.get("SIGNOFF_IREF_SCALE", "1"))
 
     overrides = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in model.RETURN_PARAMETERS

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kudlna import rf, trim
+from kudlna import gate_resistance, rf, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -131,6 +131,22 @@ class NgspiceTester:
         return answers[0]
 
 
+def bench_inputs():
+    """Header, netlist and run folder of a command bench, with M1's gate resistance put in the netlist.
+
+    The inserted resistances are printed as figures.
+    """
+    try:
+        header, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "DIR"))
+        netlist, lines = gate_resistance.bench_netlist()
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set (run under signoff)") from None
+    except gate_resistance.GateResistanceError as error:
+        raise BenchError(str(error)) from None
+    print("\n".join(lines))
+    return header, netlist, Path(folder)
+
+
 def rf_decks(folder, header, netlist, code):
     values = {}
     for name, wanted in (("noise", ["nf_max_db", "nf_2g44_db"]), ("rf_tran", ["tran_gain_db", "idd_ma"])):
@@ -155,13 +171,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
-    except KeyError as missing:
-        print(f"kudlna.trimmed: {missing.args[0]} is not set (run under signoff)", file=sys.stderr)
-        return 1
-    folder = Path(folder)
-
-    try:
+        header, netlist, folder = bench_inputs()
         result = trim.search(NgspiceTester(folder, header, netlist))
         print(result.report(), file=sys.stderr)
         print(f"code = {result.code}")

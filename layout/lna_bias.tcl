@@ -156,9 +156,9 @@ set gate_n [expr {$row_n - 0.34}]
 
 # p-channel mirror row
 # Single 8 um fingers in one row, dummies at both ends: R is the M1 replica
-# feed (xprep), P the diode (xp0), V the stage-2 load feed (xpv). xp0 is
-# centred on the row and xpv sits beside the centre.
-set order {D R P R R R R P V R P R R R R P R D}
+# feed (xprep), P the diode (xp0), V the stage-2 load feed (xpv). xp0 and
+# xprep are centred on the row and xpv takes the middle slot.
+set order {D R P R R R R P R V R P R R R R P R D}
 set drains {R VB1 P IBIAS V nv}
 set pitch 2.0
 set first 5.5
@@ -185,7 +185,7 @@ link [expr {$first + $pitch}] $gate_p $track(p_IBIAS)
 tap nsc nsd [expr {$first - 0.6}] [expr {$row_p + 0.9}] [expr {$last + 0.6}]
 
 # VBP diode beside the mirror, bottoms aligned, drain tied to its gates
-set x_pd 42.0
+set x_pd 44.0
 set pd_top [expr {$row_p - 8 + 13}]
 pfet xpd $x_pd 13 0.5 2 $pd_top
 foreach index {0 2} {
@@ -198,10 +198,10 @@ rect metal1 [expr {$x_pd - 0.625}] [expr {$pd_top + 0.205}] [expr {$x_pd + 0.625
     [expr {$pd_top + 0.565}]
 
 # EN inverter, VBC switch and the off-state pulls on VDD
-set x_pup 44.0
-set x_pupd 45.3
-set x_pinv 46.6
-set x_pbc 47.9
+set x_pup 46.0
+set x_pupd 47.3
+set x_pinv 48.6
+set x_pbc 49.9
 pfet xpup $x_pup 1 0.15 1
 pfet xpupd $x_pupd 1 0.15 1
 pfet xpinv $x_pinv 0.84 0.15 1
@@ -214,21 +214,28 @@ pbar [expr {$x_pup - 0.145}] [expr {$x_pinv + 0.145}]
 stack $x_pbc $gate_p
 link $x_pbc $gate_p $track(p_enb)
 
-# n-channel replica of M1, two 5 um fingers at L 0.15 um
+# n-channel replica of M1, four 2.5 um fingers at L 0.15 um
+# Each finger is drawn as a device of its own because a multi-finger call at
+# L 0.15 alternates the gate contacts top and bottom.
 set x_nr 6.0
-nfet xnr1 $x_nr 5 0.15 1
-nfet xnr2 [expr {$x_nr + 1.2}] 5 0.15 1
-nstrip [expr {$x_nr - 0.22}] 5 VSS
-nstrip [expr {$x_nr + 0.22}] 5 VB1
-nstrip [expr {$x_nr + 0.98}] 5 VB1
-nstrip [expr {$x_nr + 1.42}] 5 VSS
-nbar [expr {$x_nr - 0.145}] [expr {$x_nr + 1.345}]
-stack [expr {$x_nr + 0.6}] $gate_n
-link [expr {$x_nr + 0.6}] $gate_n $track(n_VB1)
+foreach index {0 1 2 3} {
+    set x [expr {$x_nr + 1.2 * $index}]
+    nfet xnr[expr {$index + 1}] $x 2.5 0.15 1
+    if {$index % 2} {
+        nstrip [expr {$x - 0.22}] 2.5 VB1
+        nstrip [expr {$x + 0.22}] 2.5 VSS
+    } else {
+        nstrip [expr {$x - 0.22}] 2.5 VSS
+        nstrip [expr {$x + 0.22}] 2.5 VB1
+    }
+}
+nbar [expr {$x_nr - 0.145}] [expr {$x_nr + 3.745}]
+stack [expr {$x_nr + 1.8}] $gate_n
+link [expr {$x_nr + 1.8}] $gate_n $track(n_VB1)
 
 # stage-2 load branch: xnv diode and the 4x copy xnv2
-set x_nv 9.5
-set x_nv2 16.85
+set x_nv 11.9
+set x_nv2 19.25
 nfet xnv $x_nv 4 1 2
 nfet xnv2 $x_nv2 4 1 8
 foreach index {0 1 2} net {VSS nv VSS} {
@@ -243,8 +250,8 @@ stack $x_nv_link $gate_n
 link $x_nv_link $gate_n $track(n_nv)
 
 # off-state pulls to VSS
-set x_db1 24.8
-set x_dbc 26.1
+set x_db1 27.2
+set x_dbc 28.5
 nfet xndb1 $x_db1 1 0.15 1
 nfet xndbc $x_dbc 1 0.15 1
 nstrip [expr {$x_db1 - 0.22}] 1 VSS
@@ -267,16 +274,16 @@ stack $x_pinv $gate_p
 
 # substrate tap under the n-channel row, the only one
 set tap_y [expr {$row_n - 1.1}]
-tap psc psd 5.0 $tap_y 47.5
+tap psc psd 5.0 $tap_y 49.5
 set tap_mid [expr {$tap_y + 0.085}]
 
 # channel tracks
 # The p and n channels hold separate tracks of the shared nets, so strips
 # from both rows never meet; met3 links on the left join them.
-bus p VDD 0 52.3
+bus p VDD 0 54.3
 bus p IBIAS 0 [expr {$x_pup + 0.4}]
 bus p VB1 0 [expr {$last - 1.0}]
-bus p nv 1.15 [expr {$first + 8 * $pitch + 1.0}]
+bus p nv 1.15 [expr {$first + [lsearch $order V] * $pitch + 1.0}]
 bus p pdn 1.95 [expr {$x_pupd + 0.4}]
 bus p enb 2.75 [expr {$x_pbc + 0.4}]
 bus p VBC 0 [expr {$x_pbc + 0.4}]
@@ -314,7 +321,7 @@ foreach x {10.0 40.0} {
 link 10.0 $tap_mid $track(n_VSS)
 
 # VBP filter: poly resistor from the diode to the 1 pF unit
-set x_rp 51.0
+set x_rp 53.0
 device xrp sky130::sky130_fd_pr__res_high_po_1p41 $x_rp 48.0 w 1.41 l 28.2 guard 0
 rect metal1 [expr {$x_pd - 0.2}] [expr {$pd_top + 0.205}] [expr {$x_rp + 0.655}] \
     [expr {$pd_top + 0.565}]
@@ -324,13 +331,13 @@ via2 $x_rp $rp_bottom
 via3 $x_rp $rp_bottom
 rect metal3 [expr {$x_rp - 0.25}] [expr {$rp_bottom - 0.25}] [expr {$x_rp + 0.25}] \
     [expr {$rp_bottom + 0.25}]
-set x_cp 65.1
+set x_cp 67.1
 set y_cp 45.0
 device xcp sky130::sky130_fd_pr__cap_mim_m3_1 $x_cp $y_cp w 22 l 22
 rect metal4 [expr {$x_rp - 0.3}] 32.6 [expr {$x_cp - 10.0}] 35.5
 # The bottom plate is reached on met3 more than 1 um from the capm edge.
-rect metal3 51.8 [expr {$track(p_VDD) - 0.3}] [expr {$x_cp - 11.5}] [expr {$track(p_VDD) + 0.3}]
-via2 52.0 $track(p_VDD)
+rect metal3 53.8 [expr {$track(p_VDD) - 0.3}] [expr {$x_cp - 11.5}] [expr {$track(p_VDD) + 0.3}]
+via2 54.0 $track(p_VDD)
 
 # ports on the block's edges
 set top 65.0

@@ -51,46 +51,70 @@ set cblk_top [expr {($cblk_units - 1) * $mim_pitch_y + $mim_height}]
 # ---- M1 and M2 ----------------------------------------------------------------------------
 
 # The generator draws w per finger and contacts alternate fingers at the top and
-# at the bottom; both gate straps are joined at the two ends of each device.
+# at the bottom. M1 is two rows of 60 fingers of 2.5 um, the upper row (B) right
+# above the lower (A), with one gate strap between them.
 set x1 40.0
-set y1 9.0
+set y1a 7.8
+set y1b [expr {$y1a + 3.8}]
 set x2 44.8
 set y2 18.2
-place xm1 sky130_fd_pr__nfet_01v8 $x1 $y1 {w 5 l 0.15 nf 60 guard 0}
+place xm1a sky130_fd_pr__nfet_01v8 $x1 $y1a {w 2.5 l 0.15 nf 60 guard 0}
+place xm1b sky130_fd_pr__nfet_01v8 $x1 $y1b {w 2.5 l 0.15 nf 60 guard 0}
 place xm2 sky130_fd_pr__nfet_01v8 $x2 $y2 {w 5 l 0.15 nf 40 guard 0}
-
-# gate straps and end bars
-foreach {x y fingers} [list $x1 $y1 60 $x2 $y2 40] {
-    set right [expr {$x + 0.48 * $fingers + 0.29}]
-    rect metal1 [expr {$x - 1.0}] [expr {$y - 0.4}] [expr {$right + 1.0}] [expr {$y + 0.28}]
-    rect metal1 [expr {$x - 1.0}] [expr {$y + 5.6}] [expr {$right + 1.0}] [expr {$y + 6.3}]
-    rect metal1 [expr {$x - 1.0}] [expr {$y - 0.4}] [expr {$x - 0.4}] [expr {$y + 6.3}]
-    rect metal1 [expr {$right + 0.4}] [expr {$y - 0.4}] [expr {$right + 1.0}] [expr {$y + 6.3}]
-}
-
-# Source stripes (even) meet a met2 bus over the lower half of the fingers, drain
-# stripes (odd) one over the upper half.
-foreach {x y fingers} [list $x1 $y1 60 $x2 $y2 40] {
-    for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
-        set left [expr {$x + 0.015 + 0.48 * $stripe}]
-        if {$stripe % 2 == 0} {
-            rect via1 $left [expr {$y + 0.55}] [expr {$left + 0.26}] [expr {$y + 2.55}]
-        } else {
-            rect via1 $left [expr {$y + 3.05}] [expr {$left + 0.26}] [expr {$y + 5.35}]
-        }
-    }
-}
 set m1_right [expr {$x1 + 29.09}]
+set m1_top [expr {$y1b + 3.8}]
 set m2_right [expr {$x2 + 19.49}]
 
-# LS: M1 sources straight down to a wide pad on the bottom edge
-rect metal2 $x1 0 $m1_right [expr {$y1 + 2.65}]
-rect via2 [expr {$x1 + 0.2}] 0.3 [expr {$m1_right - 0.2}] 4.7
-rect metal3 $x1 0 $m1_right 5.0
+# M1 gate straps and end bars
+rect metal1 [expr {$x1 - 1.0}] [expr {$y1a - 0.4}] [expr {$m1_right + 1.0}] [expr {$y1a + 0.28}]
+rect metal1 [expr {$x1 - 1.0}] [expr {$y1a + 3.1}] [expr {$m1_right + 1.0}] [expr {$y1b + 0.28}]
+rect metal1 [expr {$x1 - 1.0}] [expr {$y1b + 3.1}] [expr {$m1_right + 1.0}] $m1_top
+rect metal1 [expr {$x1 - 1.0}] [expr {$y1a - 0.4}] [expr {$x1 - 0.4}] $m1_top
+rect metal1 [expr {$m1_right + 0.4}] [expr {$y1a - 0.4}] [expr {$m1_right + 1.0}] $m1_top
 
-# CAS: M1 drains and M2 sources in one met2 plate
-rect metal2 $x1 [expr {$y1 + 2.95}] $m1_right [expr {$y1 + 5.45}]
-rect metal2 $x2 [expr {$y1 + 2.95}] $m2_right [expr {$y2 + 2.65}]
+# M2 gate straps and end bars
+rect metal1 [expr {$x2 - 1.0}] [expr {$y2 - 0.4}] [expr {$m2_right + 1.0}] [expr {$y2 + 0.28}]
+rect metal1 [expr {$x2 - 1.0}] [expr {$y2 + 5.6}] [expr {$m2_right + 1.0}] [expr {$y2 + 6.3}]
+rect metal1 [expr {$x2 - 1.0}] [expr {$y2 - 0.4}] [expr {$x2 - 0.4}] [expr {$y2 + 6.3}]
+rect metal1 [expr {$m2_right + 0.4}] [expr {$y2 - 0.4}] [expr {$m2_right + 1.0}] [expr {$y2 + 6.3}]
+
+# Source stripes are the even ones. In M1 the sources of both rows face the
+# middle, where one LS bus takes them, and the drains face the outer edges.
+# In M2 sources take the lower half of the fingers and drains the upper half.
+# M1's vias are 1.0 um long because at 0.9 um Magic puts the end cuts 0.055 um
+# from the via's edge, and the 0.23 um stripe then fails via.5a.
+for {set stripe 0} {$stripe <= 60} {incr stripe} {
+    set left [expr {$x1 + 0.015 + 0.48 * $stripe}]
+    if {$stripe % 2 == 0} {
+        rect via1 $left [expr {$y1a + 1.9}] [expr {$left + 0.26}] [expr {$y1a + 2.9}]
+        rect via1 $left [expr {$y1b + 0.5}] [expr {$left + 0.26}] [expr {$y1b + 1.5}]
+    } else {
+        rect via1 $left [expr {$y1a + 0.5}] [expr {$left + 0.26}] [expr {$y1a + 1.5}]
+        rect via1 $left [expr {$y1b + 1.9}] [expr {$left + 0.26}] [expr {$y1b + 2.9}]
+    }
+}
+for {set stripe 0} {$stripe <= 40} {incr stripe} {
+    set left [expr {$x2 + 0.015 + 0.48 * $stripe}]
+    if {$stripe % 2 == 0} {
+        rect via1 $left [expr {$y2 + 0.55}] [expr {$left + 0.26}] [expr {$y2 + 2.55}]
+    } else {
+        rect via1 $left [expr {$y2 + 3.05}] [expr {$left + 0.26}] [expr {$y2 + 5.35}]
+    }
+}
+
+# LS: the middle bus over the centre gate strap, down in met3 to a wide pad on
+# the bottom edge. The bus is over 3 um wide, so the CAS buses keep 0.3 um from it.
+rect metal2 $x1 [expr {$y1a + 1.85}] $m1_right [expr {$y1b + 1.55}]
+rect via2 [expr {$x1 + 0.2}] [expr {$y1a + 3.0}] [expr {$m1_right - 0.2}] [expr {$y1b + 0.38}]
+rect metal3 $x1 0 $m1_right [expr {$y1b + 0.5}]
+
+# CAS: the two drain buses, joined past M1's right end bar, and M2's sources in
+# one met2 plate. Only the link up to M2 crosses a gate strap, to keep G1 off CAS.
+set cas_right [expr {$m1_right + 2.2}]
+rect metal2 $x1 [expr {$y1a + 0.45}] $cas_right [expr {$y1a + 1.55}]
+rect metal2 $x1 [expr {$y1b + 1.85}] $cas_right [expr {$y1b + 2.95}]
+rect metal2 [expr {$m1_right + 1.2}] [expr {$y1a + 0.45}] $cas_right [expr {$y1b + 2.95}]
+rect metal2 $x2 [expr {$y1b + 1.85}] $m2_right [expr {$y2 + 2.65}]
 
 # LD: M2 drains up to met3, across to the LD pad and on to Cq in met4
 rect metal2 $x2 [expr {$y2 + 2.95}] $m2_right [expr {$y2 + 5.45}]
@@ -102,13 +126,13 @@ rect via3 76.2 25.6 83.8 27.4
 
 # ---- G1: gate bars to Cblk in met4 and to Rg in met2 -------------------------------------
 
-rect metal1 36.6 [expr {$y1 - 0.4}] [expr {$x1 - 0.4}] [expr {$y1 + 6.3}]
-rect via1 36.8 [expr {$y1 - 0.2}] 38.7 [expr {$y1 + 6.1}]
-rect metal2 36.7 6.95 38.9 [expr {$y1 + 6.2}]
-rect via2 36.85 [expr {$y1 + 0.1}] 38.75 [expr {$y1 + 5.9}]
-rect metal3 36.75 [expr {$y1}] 38.85 [expr {$y1 + 6.0}]
-rect via3 36.85 [expr {$y1 + 0.1}] 38.75 [expr {$y1 + 5.9}]
-rect metal4 30.5 [expr {$y1 - 0.4}] 39.3 [expr {$y1 + 6.3}]
+rect metal1 36.6 [expr {$y1a - 0.4}] [expr {$x1 - 0.4}] $m1_top
+rect via1 36.8 [expr {$y1a - 0.2}] 38.7 [expr {$m1_top - 0.2}]
+rect metal2 36.7 6.95 38.9 [expr {$m1_top - 0.1}]
+rect via2 36.85 [expr {$y1a + 0.1}] 38.75 [expr {$m1_top - 0.4}]
+rect metal3 36.75 $y1a 38.85 [expr {$m1_top - 0.3}]
+rect via3 36.85 [expr {$y1a + 0.1}] 38.75 [expr {$m1_top - 0.4}]
+rect metal4 30.5 [expr {$y1a - 0.4}] 39.3 $m1_top
 
 # Rg, straight up beside the Cblk column; its top end is VB1
 set rg_length 27

@@ -250,3 +250,25 @@ def test_package_conditions_of_a_garbled_fixture_fail(tmp_path, old, new):
     fixture.write_text(text.replace(old, new))
     with pytest.raises(DatasheetError):
         inputs.package_conditions(model, tmp_path)
+
+
+def write_trimmed_log(run, corner, text):
+    folder = run / "spec" / "trimmed" / f"{corner}_iref_scale_1.0"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_gate_resistances_read_each_corner(tmp_path, config):
+    names = [corner["name"] for corner in config.corners]
+    for index, name in enumerate(names):
+        write_trimmed_log(tmp_path, name, f"m1_gate_ohm = {3 + index}\nm2_gate_ohm = {17 + index}\ncode = 7\n")
+    rows = inputs.gate_resistances(tmp_path, config)
+    assert [row[0] for row in rows] == names
+    assert rows[0][2:] == (3.0, 17.0)
+
+
+def test_gate_resistances_missing_a_figure_fail(tmp_path, config):
+    for corner in config.corners:
+        write_trimmed_log(tmp_path, corner["name"], "m1_gate_ohm = 3.5\ncode = 7\n")
+    with pytest.raises(DatasheetError, match="m2_gate_ohm"):
+        inputs.gate_resistances(tmp_path, config)

@@ -160,9 +160,11 @@ def test_main_prints_the_number_of_measurements(monkeypatch, tmp_path, capsys, t
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tester.netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(trimmed, "rf_decks", lambda folder, header, netlist, code: {"nf_max_db": 2.0 + code})
+    monkeypatch.setattr(trimmed.gate_resistance, "bench_netlist", lambda: (tester.netlist, ["m1_gate_ohm = 3.5"]))
 
     assert trimmed.main(["--trim-only"] if trim_only else []) == 0
     printed = capsys.readouterr().out.split("\n")
+    assert "m1_gate_ohm = 3.5" in printed
     assert "code = 6" in printed
     assert "idd_trim_ma = 5.5000" in printed
     assert "trim_error_pct = 0.000" in printed
@@ -178,8 +180,19 @@ def test_main_fails_on_a_failed_code(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tester.header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tester.netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(trimmed.gate_resistance, "bench_netlist", lambda: (tester.netlist, []))
     assert trimmed.main(["--trim-only"]) == 1
     assert "code =" not in capsys.readouterr().out
+
+
+def test_main_without_the_resistor_corner_fails(monkeypatch, tmp_path, capsys):
+    (tmp_path / "cells.spice").write_text((Path(__file__).parent / "cases" / "gate_extracted.spice").read_text())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_RES", raising=False)
+    assert trimmed.main(["--trim-only"]) == 1
+    assert "SIGNOFF_RES is not set" in capsys.readouterr().err
 
 
 def test_main_outside_signoff_fails(monkeypatch):

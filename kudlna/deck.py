@@ -1,0 +1,43 @@
+"""Command bench for a plain deck: benches/NAME.sp on the netlist with the gate resistance put in."""
+
+import argparse
+import re
+import sys
+
+from kudlna import rf
+from kudlna.trimmed import (BENCHES, FAILED_MEASURE, BenchError, bench_inputs, deck_body, header_params,
+                            run_ngspice, write_deck)
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+POSTS = {"rf": rf.main}
+
+
+def run(name):
+    """The deck run in the bench's folder: the folder, and what the deck printed as NAME = VALUE."""
+    header, netlist, folder = bench_inputs()
+    deck = folder / f"{name}.sp"
+    write_deck(deck, f"kudlna {name} with the gate resistance", header, netlist,
+               deck_body(BENCHES / f"{name}.sp"), header_params(header))
+    text = run_ngspice(deck)
+    failed = FAILED_MEASURE.search(text)
+    if failed:
+        raise BenchError(f"{deck}: the measure {failed[1] or failed[2]} failed")
+    return folder, [f"{match[1]} = {match[2]}" for match in map(FIGURE.match, text.splitlines()) if match]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kudlna.deck")
+    parser.add_argument("name", help="the deck benches/NAME.sp")
+    parser.add_argument("--post", choices=sorted(POSTS), help="read the deck's files afterwards, as kudlna.rf does")
+    args = parser.parse_args(argv)
+    try:
+        _, lines = run(args.name)
+    except BenchError as error:
+        print(f"kudlna.deck: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return POSTS[args.post]([]) if args.post else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
