@@ -305,3 +305,130 @@ x0.8, the worst case as the review found it. The worst noise figure is 2.89, 2.9
 (ss_hot) and mu stays at 1.106 or more at all three returns. No case missed, so none is kept
 as a row. The return's own figure is not a corner of ``signoff/kudlna.toml``; its nominal value
 is in every bench, and this record holds the other two.
+
+Fourth round: M1's gate resistance
+----------------------------------
+
+Run on 2026-12-24 on commit 46123ef, the first with M1 as 120 fingers of 2.5 um, its replica and
+the feed of 12 fingers in lna_bias, M1's and M2's gate resistance in every RF bench, and the
+network regenerated with them. The four crossings first, at the nominal return:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Q_BP
+     - DAC step (uA)
+     - settle (us)
+     - PM (deg)
+     - S21 min (dB)
+     - S11 max (dB)
+     - NF max (dB)
+     - mu min
+     - tran gain (dB)
+     - trim error (%)
+   * - ss, -20 C, 1.98 V
+     - 4.32
+     - 163
+     - 3.79
+     - 57.6
+     - 14.45
+     - -13.03
+     - 2.29
+     - 1.104
+     - 13.72
+     - 0.74
+   * - ff, 85 C, 1.62 V, high
+     - 3.97
+     - 156
+     - 4.01
+     - 64.6
+     - 12.14
+     - -13.25
+     - 3.23
+     - 1.105
+     - 11.59
+     - 1.19
+   * - ss, -20 C, low
+     - 4.43
+     - 140
+     - 2.35
+     - 62.8
+     - 13.10
+     - -12.88
+     - 2.32
+     - 1.116
+     - 12.27
+     - 0.74
+   * - ss, 85 C, low
+     - **4.57**
+     - 150
+     - 2.38
+     - 62.3
+     - 13.16
+     - -12.55
+     - 3.08
+     - 1.115
+     - 12.37
+     - 0.74
+
+The gate's Q_BP at code 6 reaches 4.57 at ss, 85 C, low with IREF x0.8, above the 4.5 that the
+gate_q row holds at nominal IREF (4.39 at that corner). At code 6 and IREF x0.8 M1 carries a fifth
+less current than in use, since the trim picks code 12 there, so this Q_BP is not the input that
+the network sees. The same corner and IREF after the trim gives S11 -12.55 dB over the band, and
+every trimmed figure at every crossing is within its row's limit. We keep the case here rather
+than as a row, because gate_q is defined at code 6.
+
+The return's crossings, after the production trim, each figure the worst over IREF x0.8, x1.0 and
+x1.2. The nominal column is ``signoff run signoff/kudlna.toml`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S11 max, no return (dB)
+     - S11 max, nominal (dB)
+     - S11 max, twice (dB)
+     - S21 min, no return (dB)
+     - S21 min, nominal (dB)
+     - S21 min, twice (dB)
+   * - tt
+     - -16.08
+     - -13.51
+     - -11.45
+     - 13.31
+     - 13.48
+     - 13.57
+   * - ss_hot
+     - -14.70
+     - -12.12
+     - **-10.08**
+     - 14.14
+     - 14.29
+     - 14.35
+   * - ss_cold
+     - -15.15
+     - -12.57
+     - -10.52
+     - 13.96
+     - 14.10
+     - 14.14
+   * - ff_cold
+     - -16.10
+     - -14.47
+     - -12.79
+     - 13.49
+     - 13.68
+     - 13.79
+   * - ss_hot_low
+     - -14.82
+     - -12.55
+     - -10.71
+     - 12.96
+     - 13.16
+     - 13.28
+
+S11 over the band still holds the -10 dB budget at twice the return, now by 0.08 dB at ss_hot.
+Against the third round, the gate resistance and the regenerated network took 0.6 dB (twice the
+return) to 0.9 dB (nominal) of S11 margin at ss_hot. The worst noise figure is 3.17, 3.20 and 3.26 dB (ss_hot) at the three returns,
+and mu stays at 1.105 or more. No case after the trim missed.

@@ -201,9 +201,9 @@ Review of the built specification and of the split plan
 
 Once the specification was built, a reading of the landed design with runs at tt, a review of
 the plan beyond it, and a second review after that plan was split found the cases below on the
-package. The same reviews found the cases on M1's gate resistance (G2, P5, Q3), the output's
-clipping and the low-gain setting (G3, P1, P2, Q4) and the detector (P4, Q5). Those are not
-built yet, and get their rows with the work that builds them.
+package and on M1's gate resistance. The same reviews found the cases on the output's clipping
+and the low-gain setting (G3, P1, P2, Q4) and the detector (P4, Q5). Those are not built yet,
+and get their rows with the work that builds them.
 
 .. list-table::
    :header-rows: 1
@@ -269,6 +269,41 @@ built yet, and get their rows with the work that builds them.
        a6107cb (the redrawn lna_cascode, with no return), S21 at 2.44 GHz 0.02 dB higher;
        trimmed, model, startup, dac, loop and gate with every row met; pytest passed. CI ran
        once, on a clean clone of the last commit of the issue.
+   * - G2
+     - The kit's nfet_01v8 has no gate resistance and the extraction is capacitance only. M1's
+       60 fingers of 5 um, each fed from one end at L 0.15 um, are 11.5 ohm of gate poly. Put in
+       front of the extracted fingers at tt, it raised NF at 2.44 GHz from 2.32 to 2.75 dB and
+       took 0.43 dB off S21.
+     - costs NF and S21 margin in every figure
+     - M1 is drawn as 120 fingers of 2.5 um (3.5 ohm at typical). ``kudlna.gate_resistance``
+       computes M1's and M2's gate resistance from the drawn fingers and the kit's Magic
+       technology file at the corner's resistor setting, and puts it behind their finger gates
+       in the netlist of every RF bench (``doc/note_gate_resistance.rst``).
+     - ``tests/test_gate_resistance.py`` (the hand values 11.46 and 3.50 ohm, one end against
+       two, the kit's figures, the rewrite on a small and on garbled netlists, and the read-back
+       that fails where the resistance was dropped); rows nf_band (3.20 dB at worst) and
+       gain_band (13.16 dB) at every corner on 46123ef, with the resistance in.
+   * - P5
+     - The gate resistance reached only the trimmed decks. The gate fit was a plain deck, and
+       the model's block runs would have been fitted without it, leaving model_gain 0.04 dB of
+       margin once the transistors' S21 carried it.
+     - model_gain margin, and a network made for the wrong gate
+     - The gate fit, sp, noise and rf_tran became command benches (``kudlna.deck``) through the
+       one rewrite, as are trimmed, trim_mm, model and the records. The model's block runs take
+       the rewritten netlist and the package, so their fitted stage 1 carries the resistance.
+     - model_gain at every corner (0.048 dB at worst, ff_cold, on 46123ef); the [[rebuilt]] check
+       on the network made from the gate fit with the resistance.
+   * - Q3
+     - lna_bias's replica was two of M1's 5 um fingers, while the kit's model bins change
+       between 5 and 2.5 um fingers. With M1 and the replica on 2.5 um fingers and the old feed,
+       trim_cover_mismatch read 3.90% (tt, IREF x0.8, sample 20 on the top code).
+     - breaks the replica's tracking, and with it the trim range
+     - The replica is four single 2.5 um fingers (1:30), drawn and extracted as such, and the
+       block benches hold it the same way. The feed xprep was retuned from 11 to 12 fingers of
+       8 um, because the narrow M1 runs below its replica at a given code.
+     - trim_cover at every corner and IREF (1.47% at worst, ends at code 0 for ff_cold at IREF
+       x1.2 and code 12 for ss_hot at IREF x0.8); trim_cover_mismatch (2.95%, tt, IREF x1.2,
+       sample 29); lvs of lna_bias.
 
 Found while building
 --------------------

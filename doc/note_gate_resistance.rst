@@ -18,7 +18,8 @@ Cause
 At the gate of an inductively degenerated stage the gate resistance sits in series with the
 source, where it adds its own thermal noise and takes signal from the gate's C. With M1's 11.5
 ohm put in front of the fingers of the extracted cell, a trimmed run at tt and IREF x1.0 (code 7)
-gave:
+gave the figures below. The two lower rows are ``signoff sim signoff/kudlna.toml trimmed --corner
+tt`` on the layouts of 9c14924 with the rewrite of 6cfa4b2, once for M1 alone and once for both.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +62,7 @@ fit, trimmed, trim_mm, model, and the block's own cascode_alone), so the gate fi
 and every RF figure hold with it.
 
 With the redrawn M1 (3.5 ohm), M2 (17.2 ohm) and the network regenerated, the same trimmed run at
-tt gave NF 2.51 dB, S21 14.13 dB and S11 -13.51 dB at code 7. The narrower fingers recover 0.25 of
+tt (on the redrawn cells with the feed still at 11 fingers, a state that was not committed) gave NF 2.51 dB, S21 14.13 dB and S11 -13.51 dB at code 7. The narrower fingers recover 0.25 of
 the 0.43 dB of NF that the gate poly costs.
 
 The narrow M1 runs below its replica at a given code, so the trim's ends moved from codes 0 and 14
@@ -70,5 +71,6 @@ sample (20, IREF x0.8) then needed a code above 15 and trim_cover_mismatch read 
 3% limit. The feed xprep went from 11 to 12 fingers of 8 um, which moves the ends to codes 0 and
 12 and brought trim_cover_mismatch to 2.95% (tt, IREF x1.2, sample 29, now at the bottom rail).
 The twelfth finger gives M1 a larger share of the trimmed 5.5 mA and stage 2 a smaller one: at tt
-the trim picks code 5, and S21 at 2.44 GHz is 13.78 dB (NF 2.52 dB, S11 -13.53 dB). The trim
+the trim picks code 5, and S21 at 2.44 GHz is 13.78 dB (NF 2.52 dB, S11 -13.53 dB) in ``signoff run
+signoff/kudlna.toml`` on 46123ef. The trim
 range itself is now the limit on mismatch at both ends.

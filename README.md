@@ -7,8 +7,8 @@ A bias mirror sets both stages from a reference current, and a 4-bit DAC on that
 the supply current to 5.5 mA in production. The input match is an off-chip Fano-Chebyshev
 band-pass network on the module, synthesised by `kudlna.match` from the gate impedance of the
 extracted first stage. A capacitive Norton transformer in that network turns the module's share
-of the gate's series C (9 pF in the network that `make match` made on 9c14924, with the
-package) and brings Fano's source level of about 29 ohm to 50 ohm (`doc/note_match_norton.rst`).
+of the gate's series C (9 pF in the network that `make match` made on 46123ef, with the
+package and M1's gate resistance) and brings Fano's source level of about 29 ohm to 50 ohm (`doc/note_match_norton.rst`).
 The first stage, the bias mirror and the trim DAC are drawn in Magic; the second stage is still
 a schematic.
 
@@ -29,70 +29,71 @@ a schematic.
 ## Results
 
 Every figure below comes from one `signoff run signoff/kudlna.toml` (signoff 1.6c) on
-2026-12-24, on commit 9c14924. Its verdict is SIGNOFF PASS; the one row open in
+2026-12-24, on commit 46123ef. Its verdict is SIGNOFF PASS; the one row open in
 `signoff/pending` is the project's own, lna_fb's layout, under which signoff judges nothing.
 `doc/datasheet.md` is generated from the same run. Every row
 simulates the extracted layouts of lna_cascode, lna_bias and lna_trimdac (capacitance only)
 and the schematic of lna_fb with its estimated wire loads, so the status column says
 "extracted core". Every bench holds the amplifier in its package (see Package below), with the
-ground return at its nominal 0.1 nH and 0.03 ohm. "After trim" rows use the code that the production trim picks at 27 C and
+ground return at its nominal 0.1 nH and 0.03 ohm, and every RF bench holds M1's and M2's gate
+resistance (see Gate resistance below). "After trim" rows use the code that the production trim picks at 27 C and
 1.8 V, over the corners tt, ss_hot, ss_cold, ff_cold and ss_hot_low (ss, 1.62 V, 85 C, res and
 cap low, a crossing kept as a fifth corner) and IREF x0.8, x1.0, x1.2.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| gain_band: S21 over 2.36-2.5 GHz, after trim | >= 10 dB | 13.83 dB | ss_hot_low, IREF x0.8 | met, extracted core |
-| gain_2g44_low: S21 at 2.44 GHz, after trim | >= 10 dB | 14.06 dB | ss_hot_low, IREF x0.8 | met, extracted core |
-| gain_spread_db: spread of S21 at 2.44 GHz, after trim | <= 3 dB | 1.39 dB | over all | met, extracted core |
-| gain_spread_untrimmed_db: the same at reset code 8 (printed) | none | 3.89 dB | over all | printed |
-| s11_band: S11 over the band, after trim | <= -8 dB | -12.99 dB | ss_hot, IREF x0.8 | met, extracted core |
-| nf_band: noise figure over the band, after trim | <= 4.5 dB | 2.92 dB | ss_hot, IREF x0.8 | met, extracted core |
-| mu_stability: mu over 0.1-20 GHz, module and bare core | >= 1 | 1.107 | ff_cold, IREF x0.8 | met, extracted core |
-| dac_monotonic: least DAC step, 30 mismatch samples | >= 0 uA | 160 uA | tt, sample 24 | met, extracted core |
-| idd_typical: supply current after trim | <= 11 mA | 5.61 mA | tt, IREF x1.2 | met, extracted core |
-| trim_cover: trimmed current from 5.5 mA | <= 3 % | 1.69 % | ss_hot, IREF x1.2 | met, extracted core |
-| model_gain: model against transistors at 2.44 GHz | <= 0.5 dB | 0.038 dB | ff_cold | met, model against extracted core |
-| function_typical: transient gain, -30 dBm tone | >= 10 dB | 13.41 dB | tt, IREF x0.8 | met, extracted core |
-| function: the same at every corner | >= 10 dB | 13.03 dB | ss_hot_low, IREF x0.8 | met, extracted core |
+| gain_band: S21 over 2.36-2.5 GHz, after trim | >= 10 dB | 13.16 dB | ss_hot_low, IREF x1.2 | met, extracted core |
+| gain_2g44_low: S21 at 2.44 GHz, after trim | >= 10 dB | 13.38 dB | ss_hot_low, IREF x1.2 | met, extracted core |
+| gain_spread_db: spread of S21 at 2.44 GHz, after trim | <= 3 dB | 1.18 dB | over all | met, extracted core |
+| gain_spread_untrimmed_db: the same at reset code 8 (printed) | none | 3.76 dB | over all | printed |
+| s11_band: S11 over the band, after trim | <= -8 dB | -12.12 dB | ss_hot, IREF x1.0 | met, extracted core |
+| nf_band: noise figure over the band, after trim | <= 4.5 dB | 3.20 dB | ss_hot, IREF x1.0 | met, extracted core |
+| mu_stability: mu over 0.1-20 GHz, module and bare core | >= 1 | 1.106 | tt, IREF x1.0 | met, extracted core |
+| dac_monotonic: least DAC step, 30 mismatch samples | >= 0 uA | 171 uA | tt, sample 24 | met, extracted core |
+| idd_typical: supply current after trim | <= 11 mA | 5.52 mA | tt, IREF x0.8 | met, extracted core |
+| trim_cover: trimmed current from 5.5 mA | <= 3 % | 1.47 % | tt, IREF x1.2 | met, extracted core |
+| model_gain: model against transistors at 2.44 GHz | <= 0.5 dB | 0.048 dB | ff_cold | met, model against extracted core |
+| function_typical: transient gain, -30 dBm tone | >= 10 dB | 12.72 dB | tt, IREF x1.2 | met, extracted core |
+| function: the same at every corner | >= 10 dB | 12.37 dB | ss_hot_low, IREF x1.0 | met, extracted core |
 | loop_margin: stage-2 loop phase margin | >= 45 deg | 57.5 deg | ss_hot | met, extracted core |
-| startup: settling after EN rises | <= 10 us | 3.93 us | ss_cold, IREF x0.8 | met, extracted core |
-| s11_band_stretch (stretch) | <= -12 dB | -12.99 dB | ss_hot, IREF x0.8 | met, extracted core |
-| nf_typical_stretch (stretch) | <= 3 dB | 2.38 dB | tt, IREF x0.8 | met, extracted core |
+| startup: settling after EN rises | <= 10 us | 3.83 us | ss_cold, IREF x0.8 | met, extracted core |
+| s11_band_stretch (stretch) | <= -12 dB | -12.12 dB | ss_hot, IREF x1.0 | met, extracted core |
+| nf_typical_stretch (stretch) | <= 3 dB | 2.58 dB | tt, IREF x1.2 | met, extracted core |
 
 The project adds rows of its own for cases found in design review:
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| gate_q: fitted Q_BP at the board side of the RFIN pad | <= 4.5 | 4.28 | ss_hot | met, extracted core |
+| gate_q: fitted Q_BP at the board side of the RFIN pad | <= 4.5 | 4.42 | ss_hot | met, extracted core |
 | load_compensation_drive: Vgs of stage 1's compensation device | >= 1.5 V | 1.62 V | ss_hot | met, extracted core |
-| trim_cover_mismatch: trim over 30 mismatch samples | <= 3 % | 2.24 % | tt, IREF x1.2, sample 30 | met, extracted core |
+| trim_cover_mismatch: trim over 30 mismatch samples | <= 3 % | 2.95 % | tt, IREF x1.2, sample 29 | met, extracted core |
 
 The transient gain sits about 1 dB under the small-signal S21, because the function rows'
 -30 dBm tone is at the input 1 dB compression point (finding L2 in `doc/design_review.rst`).
-`make linearity` recorded an input P1dB of -29.90 dBm at tt into the port and the mixer, and
--31.23 dBm at worst (ff_cold, into the mixer alone), on the extracted core in its package at the
-trimmed code (`doc/linearity.csv`, commit 9c14924). IIP3 is -19.74 dBm at tt into the mixer
-alone and -19.86 dBm at ss_hot_low into the port; at tt into the port no pair of levels showed
-slopes of 1 and 3 within what the transient resolves, so that figure stands in the record as
-failed, with -19.42 dBm from the -45 dBm level alone (`doc/note_iip3_accuracy.rst`). The target
-exits non-zero for that failed figure. Three budgets of the plan
-are not met, though no limit rests on them. The bias block draws about 0.27 mA against 0.2 mA
-(lna_bias's own bench, extracted, at tt). Settling after EN takes up to 3.9 us against the
-3 us budget. The trim range is tight at its ends, since ss_hot at IREF x0.8 trims to code
-14 and ff_cold at IREF x1.2 to code 0.
+`make linearity` recorded an input P1dB of -30.03 dBm at tt into the port and the mixer, and
+-30.82 dBm at worst (ss_hot into the port, and ss_cold into the mixer alone), on the extracted
+core in its package with the gate resistance, at the trimmed code (`doc/linearity.csv`, commit
+46123ef). IIP3 is -19.70 dBm at tt into the port, -20.00 dBm at tt into the mixer alone, and
+-20.29 dBm at worst (ss_hot_low into the mixer alone). Every figure of that record was measured
+(the intercept is taken as `doc/note_iip3_accuracy.rst` describes). Three budgets of the plan
+are not met, though no limit rests on them. The bias block draws about 0.28 mA against 0.2 mA
+(lna_bias's own bench, extracted, at tt). Settling after EN takes up to 3.8 us against the
+3 us budget. The trim range is tight at its ends, since ff_cold at IREF x1.2 trims to code 0
+and ss_hot at IREF x0.8 to code 12, and with mismatch one sample at tt and IREF x1.2 sits on
+the bottom code (trim_cover_mismatch, `doc/note_gate_resistance.rst`).
 
 ## Drawn blocks
 
 Each drawn block has a Magic script in `layout/`, its own configuration of kind analog in
 `signoff/`, and a bench that holds the block alone, loaded by a model of its next stage. The
-figures come from one `signoff run` of each configuration on 2026-12-24, on commit 9c14924, at
+figures come from one `signoff run` of each configuration on 2026-12-24, on commit 46123ef, at
 tt, ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low), on
 the extracted netlist. The pictures are made by `make pictures`.
 
 | block | size (um) | drc, lvs, pex | own row | worst value |
 |---|---|---|---|---|
-| lna_cascode | 182.9 x 194.4 | pass | gate_q: Q_BP of the stage alone at the board side of the pad, <= 4.5 | 4.06 (ss_cold) |
-| lna_bias | 77.0 x 64.7 | pass | load2_current_ratio: stage-2 load current per IBIAS, 20.7-27.3 | 22.16 (ss_cold) |
+| lna_cascode | 182.9 x 194.4 | pass | gate_q: Q_BP of the stage alone at the board side of the pad, with M1's and M2's gate resistance, <= 4.5 | 4.21 (ss_cold) |
+| lna_bias | 79.0 x 64.7 | pass | load2_current_ratio: stage-2 load current per IBIAS, 20.7-27.3 | 22.16 (ss_cold) |
 | lna_trimdac | 71.1 x 41.5 | pass | dac_step: least IBIAS step between codes, >= 1.04 uA | 1.93 uA (ss_cold) |
 
 | lna_cascode | lna_bias | lna_trimdac |
@@ -122,7 +123,7 @@ resistance of M1 and M2 is put in by `kudlna.gate_resistance` (see Gate resistan
 | RFOUT | RF output | DC-blocked on chip; to the mixer input |
 | IREF | current input | 50 uA into the pin, +-20 %; the pin stays below 0.9 V |
 | EN | digital input | 1 turns the amplifier on; CMOS levels at VDD |
-| TRIM3..TRIM0 | digital inputs | trim code, TRIM3 the MSB; reset code 8; 5.5 mA falls near code 7 at nominal IREF |
+| TRIM3..TRIM0 | digital inputs | trim code, TRIM3 the MSB; reset code 8; 5.5 mA falls near code 5 at nominal IREF (tt) |
 
 The RFIN pad in the benches holds the pad's ESD diodes (kit diodes to VDD and VSSRF) beside
 0.12 pF of metal, behind a 1 nH bond wire. The IP has no logic. EN and TRIM are static pins
@@ -149,8 +150,8 @@ through the downbonds.
 
 The return's figure is a nominal one for several downbonds in parallel. `make crossings` runs
 the sp and trimmed benches at every corner and IREF with the return at zero and at twice that
-figure, and `doc/crossings.rst` records the worst S11 over the band after trim as -15.55 dB with
-no return and -10.65 dB with twice the return (ss_hot, IREF x0.8).
+figure, and `doc/crossings.rst` records the worst S11 over the band after trim as -14.70 dB with
+no return and -10.08 dB with twice the return (ss_hot), on commit 46123ef.
 
 ## Gate resistance
 
@@ -204,10 +205,10 @@ Three more targets run outside CI, each on the extracted netlists at the trimmed
 | `make linearity` | input P1dB and IIP3 at 2.44 GHz into `doc/linearity.csv` (committed, with its command and date) |
 | `make datasheet` | `doc/datasheet.md` and its plots, from the last `signoff run signoff/kudlna.toml` and the model's parameters in that run |
 
-`make touchstone` ran on 2026-12-24 on commit 9c14924, with the package at its nominal return,
-and wrote the five files, each of 150 points (0.1-19.95 GHz at 40 a decade, and 2.36-2.5 GHz in
-2.5 MHz steps), with S21 at 2.44 GHz from 14.17 dB (ss_hot_low) to 15.36 dB (ss_hot) on the
-extracted core.
+`make touchstone` ran on 2026-12-24 on commit 46123ef, with the package at its nominal return
+and M1's and M2's gate resistance, and wrote the five files, each of 150 points (0.1-19.95 GHz
+at 40 a decade, and 2.36-2.5 GHz in 2.5 MHz steps), with S21 at 2.44 GHz from 13.38 dB
+(ss_hot_low) to 14.55 dB (ss_hot) on the extracted core.
 
 ## The model and the production trim
 
