@@ -256,7 +256,8 @@ def _rewrite_site(lines, site, poly, model):
     gate = fingers[0][1]
     behind = f"{gate}_{site.name}_poly"
     resistor = f"r{site.name}_poly"
-    if behind.lower() in nets or any(line.split()[:1] and line.split()[0].lower() == resistor for line in lines[start:end]):
+    names = {line.split()[0].lower() for line in lines[start:end] if line.split()}
+    if behind.lower() in nets or resistor in names:
         raise GateResistanceError(f"{site.cell} already holds {behind} or {resistor}")
 
     count = sum(finger[2] for finger in fingers)

@@ -132,7 +132,7 @@ class NgspiceTester:
 
 
 def bench_inputs():
-    """Header, netlist and run folder of a command bench, with M1's gate resistance put in the netlist.
+    """Header, netlist and run folder of a command bench, with M1's and M2's gate resistance in the netlist.
 
     The inserted resistances are printed as figures.
     """
