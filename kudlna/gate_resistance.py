@@ -243,15 +243,23 @@ def _fingers(lines, start, end, site, model):
     lengths = {round(finger[4], 6) for finger in fingers}
     if len(widths) != 1 or len(lengths) != 1:
         raise GateResistanceError(f"{site.name}'s fingers in {site.cell} differ in width or length")
+    gates = {finger[1].lower() for finger in fingers}
+    if len(gates) != 1:
+        raise GateResistanceError(f"{site.name}'s fingers in {site.cell} have gates on {', '.join(sorted(gates))}")
     return fingers, nets
+
+
+def _drawn(fingers, poly):
+    """Finger count, finger width, length, contacted ends and gate resistance of a site's fingers."""
+    count = sum(finger[2] for finger in fingers)
+    width, length = fingers[0][3], fingers[0][4]
+    ends = contacted_ends(count, length)
+    return count, width, length, ends, gate_resistance(count, width, length, ends, poly)
 
 
 def _rewrite_site(lines, site, poly, model):
     start, end = _subckt_span(lines, site.cell)
     fingers, nets = _fingers(lines, start, end, site, model)
-    gates = {gate.lower() for _, gate, *_ in fingers}
-    if len(gates) != 1:
-        raise GateResistanceError(f"{site.name}'s fingers in {site.cell} have gates on {', '.join(sorted(gates))}")
 
     gate = fingers[0][1]
     behind = f"{gate}_{site.name}_poly"
@@ -260,10 +268,8 @@ def _rewrite_site(lines, site, poly, model):
     if behind.lower() in nets or resistor in names:
         raise GateResistanceError(f"{site.cell} already holds {behind} or {resistor}")
 
-    count = sum(finger[2] for finger in fingers)
-    width, length = fingers[0][3], fingers[0][4]
-    ends = contacted_ends(count, length)
-    ohm = float(f"{gate_resistance(count, width, length, ends, poly):.6g}")
+    count, width, length, ends, ohm = _drawn(fingers, poly)
+    ohm = float(f"{ohm:.6g}")
 
     lines = list(lines)
     for index, *_ in fingers:
@@ -280,11 +286,8 @@ def check(text, poly, sites=SITES, model="sky130_fd_pr__nfet_01v8"):
     found = []
     for site in sites:
         start, end = _subckt_span(lines, site.cell)
-        fingers, nets = _fingers(lines, start, end, site, model)
-        behind = {gate.lower() for _, gate, *_ in fingers}
-        if len(behind) != 1:
-            raise GateResistanceError(f"{site.name}'s fingers in {site.cell} have gates on {', '.join(sorted(behind))}")
-        behind = behind.pop()
+        fingers, _ = _fingers(lines, start, end, site, model)
+        behind = fingers[0][1].lower()
 
         resistors = []
         for index in range(start + 1, end):
@@ -302,10 +305,7 @@ def check(text, poly, sites=SITES, model="sky130_fd_pr__nfet_01v8"):
         except ValueError:
             raise GateResistanceError(f"unreadable resistance in {' '.join(fields)!r}") from None
 
-        count = sum(finger[2] for finger in fingers)
-        width, length = fingers[0][3], fingers[0][4]
-        ends = contacted_ends(count, length)
-        drawn = gate_resistance(count, width, length, ends, poly)
+        count, width, length, ends, drawn = _drawn(fingers, poly)
         if abs(ohm - drawn) > 1e-4 * drawn:
             raise GateResistanceError(f"{site.name}'s gate resistance in {site.cell} is {ohm:.4g} ohm, "
                                       f"the drawing gives {drawn:.4g} ohm")

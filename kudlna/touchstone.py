@@ -62,7 +62,7 @@ def main():
             f"kudlna module input (port 1) to RFOUT (port 2, mixer model beside it), corner {corner}, "
             f"trim code {result.code}, IREF x{os.environ.get('SIGNOFF_IREF_SCALE', '1')}",
             "extracted lna_cascode, lna_bias and lna_trimdac (capacitance only), lna_fb schematic, "
-            "M1's gate resistance from kudlna.gate_resistance",
+            "M1's and M2's gate resistance from kudlna.gate_resistance",
             f"benches/sp.sp: band.s2p ({len(band.f)} points, {band.f[0] / 1e9:g}-{band.f[-1] / 1e9:g} GHz) "
             f"and module.s2p ({len(module.f)} points, {module.f[0] / 1e9:g}-{module.f[-1] / 1e9:g} GHz), merged",
         ]
