@@ -21,7 +21,7 @@ deps:
 	@$(PYTHON) -c "import $(IMPORTS)"
 
 # drawn blocks, one Magic script each, GDS into build/layout
-LAYOUT_BLOCKS := lna_cascode lna_bias lna_trimdac
+LAYOUT_BLOCKS := lna_cascode lna_bias lna_trimdac lna_fb
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Magic exits 0 even when the script stops on an error, so the GDS is removed

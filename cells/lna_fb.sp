@@ -4,8 +4,9 @@
 
 * input coupling, 0.67 pF, about ten times the gate's own capacitance. With
 * 2.1 pF the gate's pole fell to 44 MHz and the loop kept only 47 degrees at ss_hot.
-xcc IN G sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-cwire_g G VSS 15f
+* Bottom plate on IN, so its parasitic joins stage 1's tank rather than G,
+* whose capacitance sets the loop's pole.
+xcc G IN sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * gain device: 8 fingers of 5 um at 1.2 mA, gm about 10 mS
 xmn D G VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
@@ -16,16 +17,15 @@ xmn D G VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 * VDD less stage 2's own Vgs, and ran from 0.85 to 1.83 mA over the corners.
 xmp D VBP VDD VDD sky130_fd_pr__pfet_01v8 w=624 l=0.5 nf=48
 + ad=90.5 as=94.3 pd=14 ps=41
-cwire_d D VSS 20f
 
 * shunt feedback, 1.7 kohm, also the gate's DC bias (G sits at the drain voltage).
 * It barely loads the drain at RF, where the 50 ohm port and mixer set the gain.
-xrf D FB VSS sky130_fd_pr__res_high_po w=1.41 l=6.3
+* Named by its width as Magic's generator draws and extracts it.
+xrf D FB VSS sky130_fd_pr__res_high_po_1p41 l=6.3
 
 * output coupling into the mixer, 5 pF in three units, 13 ohm at 2.44 GHz
 xco1 D OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xco2 D OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xco3 D OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-cwire_out OUT VSS 20f
 
 .ends lna_fb
