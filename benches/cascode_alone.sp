@@ -16,9 +16,9 @@ rls ls_r 0 1.53
 lld vdd_chip ld_r 14.5n
 rld ld_r ld 18.52
 
-* VB1 from lna_bias's replica, four of M1's fingers at 3.0 IBIAS of code 6
+* VB1 from lna_bias's replica, four of M1's fingers at 3.0 IBIAS of code 6 (IBIAS 47.9 uA)
 * The fingers are separate devices, as lna_bias draws and extracts them.
-ivb1 vdd_chip vb1 150u
+ivb1 vdd_chip vb1 143.75u
 rvb1 vdd_chip vb1 10meg
 xnr1 vb1 vb1 vss_chip vss_chip sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xnr2 vb1 vb1 vss_chip vss_chip sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58

@@ -36,17 +36,16 @@ set wr_singlescale
 wrdata nf.csv nf_db
 
 * contributions at 2.44 GHz, percent of the output noise power
-* Drawn blocks are renumbered on extraction, so only the source, the pad, the
-* coils and the schematic second stage are named. The rest is the module
-* network, the first stage and its bias.
+* The drawn blocks are renumbered on extraction, so only the source, the pad
+* and the coils are named. The rest is the module network, both stages and
+* the bias.
 let total = onoise_spectrum[8]^2/100
 let pct_source = onoise_rsrc[8]^2/total
 let pct_pad = onoise_r.xpkg.xpad.rbond[8]^2/total
 let pct_ls = onoise_r.xdut.xcore.rls[8]^2/total
 let pct_ld = onoise_r.xdut.xcore.rld[8]^2/total
-let pct_stage2 = (onoise.m.xdut.xcore.xfb.xmn.msky130_fd_pr__nfet_01v8[8]^2+onoise.m.xdut.xcore.xfb.xmp.msky130_fd_pr__pfet_01v8[8]^2+onoise_r.xdut.xcore.xfb.xrf.rbody[8]^2+onoise_r.xdut.xcore.xfb.xrf.rhead[8]^2)/total
-let pct_rest = 100-pct_source-pct_pad-pct_ls-pct_ld-pct_stage2
-print pct_source pct_pad pct_ls pct_ld pct_stage2 pct_rest
+let pct_rest = 100-pct_source-pct_pad-pct_ls-pct_ld
+print pct_source pct_pad pct_ls pct_ld pct_rest
 
 * the same figure over 1.5-3.5 GHz for the datasheet, in a plot of its own
 noise v(rfout,vss_chip) vsrc lin 81 1.5g 3.5g 1

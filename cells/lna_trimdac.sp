@@ -1,4 +1,4 @@
-* kudlna trim DAC, IBIAS = IREF (18 + code) / 24
+* kudlna trim DAC, IBIAS = IREF (17 + code) / 24
 
 .subckt lna_trimdac IREF TRIM3 TRIM2 TRIM1 TRIM0 EN IBIAS VDD VSS
 
@@ -30,7 +30,7 @@ xr22 IREF IREF ref VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4
 xr23 IREF IREF ref VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr24 IREF IREF ref VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* base leg, 18 units
+* base leg, 17 units
 xu01 IBIAS IREF base VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu02 IBIAS IREF base VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu03 IBIAS IREF base VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -48,7 +48,11 @@ xu14 IBIAS IREF base VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd
 xu15 IBIAS IREF base VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu16 IBIAS IREF base VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu17 IBIAS IREF base VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu18 IBIAS IREF base VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* spare unit of the array, source and drain on ref
+* With 18 base units the trim's bottom code left one mismatch sample at tt and
+* IREF x1.2 above 5.5 mA by 3.1%; 17 move the range down by one code.
+xx01 ref IREF ref VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * leg 0, 1 unit
 xa01 IBIAS IREF leg0 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -79,7 +83,7 @@ xd08 IBIAS IREF leg3 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd
 * 30 to 210 mV of drop. Each has 0.5 um of width per unit behind it, so every leg
 * drops about the same 2 to 7 mV, and xsref gives the reference diode that drop.
 xsref ref VDD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xsbase base EN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+xsbase base EN VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16
 xs0 leg0 on0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs1 leg1 on1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2 leg2 on2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

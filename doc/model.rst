@@ -61,7 +61,7 @@ signoff sets for a run (``--at l_return=...``).
 
 The coils keep the Q of 12 at 2.44 GHz that the amplifier is built for (series R = w L / 12),
 and their inductances and the wire loads are read from ``cells/kudlna.sp``. The supply current is
-``IBIAS (k_stage1 + k_stage2 + k_bias)`` with ``IBIAS = IREF (18 + code) / 24``.
+``IBIAS (k_stage1 + k_stage2 + k_bias)`` with ``IBIAS = IREF (17 + code) / 24``.
 
 Where the parameters come from
 ------------------------------

@@ -24,7 +24,7 @@ COIL_Q = 12.0
 COIL_Q_HZ = 2.44e9
 
 # DAC: IBIAS = IREF (N0 + code) / NR
-DAC_BASE_UNITS = 18
+DAC_BASE_UNITS = 17
 DAC_REFERENCE_UNITS = 24
 
 STAGE1_INPUT = ("g_pad", "g_pad2", "c_pad", "c_blk", "c_g1", "r_gate", "c_gs", "w_t", "c_sb", "tau")
@@ -397,7 +397,7 @@ def respond(p, freq_hz, around, temp_k):
 # law where it is clear of zero in every run and a linear one where it is not
 #   power:  p = p0 (I/I0)^a (T/T0)^b exp(c (V - V0))
 #   linear: p = p0 + a (I/I0 - 1) + b (T - T0) + c (V - V0)
-# The bias current follows the DAC, IBIAS = IREF (18 + code)/24.
+# The bias current follows the DAC, IBIAS = IREF (17 + code)/24.
 
 def dac_ratio(code, code_0):
     return (DAC_BASE_UNITS + code) / (DAC_BASE_UNITS + code_0)

@@ -52,7 +52,7 @@ set n05_cell  [master nfet w 0.5 l 0.15 nf 1]
 set n1_cell   [master nfet w 1 l 0.15 nf 1]
 set n2_cell   [master nfet w 2 l 0.15 nf 1]
 set n4_cell   [master nfet w 4 l 0.15 nf 1]
-set n45_cell  [master nfet w 4.5 l 0.15 nf 2]
+set n425_cell [master nfet w 4.25 l 0.15 nf 2]
 set n6_cell   [master nfet w 6 l 0.15 nf 2]
 
 load lna_trimdac -silent
@@ -66,12 +66,14 @@ proc place {cell x y} {
 # Columns 0-18 and rows 0-2 hold the 57 units, and column -1, column 19, row -1 and
 # row 3 are the dummy ring. Letters name each unit's source line: R the reference
 # diode, U the base leg, A-D legs 0-3. Every leg is symmetric about leg 0 in the
-# centre, and R and U alternate through the rest.
+# centre, and R and U alternate through the rest. X is a spare base unit with its
+# source and drain on the ref line: the base leg has 17 units, which moves the
+# trim range down by one code.
 set pitch_x 3.0
 set pitch_y 4.5
 set pattern {
     {R U R U R U R D C D C D R U R U R U R}
-    {U R U R U R R D B A B D R R U R U R U}
+    {X R U R U R R D B A B D R R U R U R U}
     {R U R U R U R D C D C D R U R U R U R}
 }
 proc column_x {column} { return [expr {$column * $::pitch_x}] }
@@ -84,7 +86,7 @@ set diff_bottom -1.155
 
 # m2 lines over each row, offsets from the row's origin
 array set slot {IREF 1.1625 IBIAS 0.55 ref -0.05 base -0.65 leg3 -1.25 leg2 -1.85 leg1 -1.85 leg0 -2.45}
-array set source_net {R ref U base A leg0 B leg1 C leg2 D leg3}
+array set source_net {R ref U base A leg0 B leg1 C leg2 D leg3 X ref}
 
 # risers right of the ring
 array set riser {leg0 60.0 leg1 60.7 leg2 61.4 leg3 62.1 base 62.8 ref 63.5 IBIAS 64.2 IREF 64.9}
@@ -115,9 +117,11 @@ for {set row 0} {$row < 3} {incr row} {
         via [expr {$x - $strip}] $source_y
         if {![info exists first_via($net)]} { set first_via($net) [expr {$x - $strip}] }
 
-        # drain to the gate strap or to IBIAS
+        # drain to the gate strap, to the ref line (spare) or to IBIAS
         if {$letter eq "R"} {
             rect m1 [expr {$x + 1.03}] [expr {$y + $diff_top - 0.1}] [expr {$x + 1.26}] [expr {$y + 1.1}]
+        } elseif {$letter eq "X"} {
+            via [expr {$x + $strip}] [expr {$y + $slot(ref)}]
         } else {
             via [expr {$x + $strip}] [expr {$y + $slot(IBIAS)}]
             if {![info exists first_via(IBIAS)]} { set first_via(IBIAS) [expr {$x + $strip}] }
@@ -299,7 +303,7 @@ proc two_finger {cell width x gate_line drain_line} {
     rect m1 [expr {$x - 0.385}] [expr {$bottom - 0.6}] [expr {$x - 0.095}] [expr {$bottom - 0.16}]
     vwire m1 [expr {$x + 0.48}] [expr {$bottom + 0.1}] $::rail_top 0.23
 }
-two_finger $n45_cell 4.5 $base_switch_x $upper(EN) $upper(base)
+two_finger $n425_cell 4.25 $base_switch_x $upper(EN) $upper(base)
 two_finger $n6_cell 6 $ref_switch_x $upper(VDD) $upper(ref)
 feedthrough $vdd_feedthrough_x $upper(VDD) $lower(VDD)
 segment $upper(VDD) [list $vdd_feedthrough_x [expr {$ref_switch_x + 0.24}]]

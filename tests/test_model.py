@@ -249,8 +249,8 @@ def test_anchored_fit_moves_a_degenerate_pair_together():
 
 def test_dac_law():
     assert model.dac_ratio(7, 7) == 1
-    assert model.dac_ratio(15, 3) == pytest.approx(33 / 21)
-    assert model.dac_ratio(0, 6) == pytest.approx(18 / 24)
+    assert model.dac_ratio(15, 3) == pytest.approx(32 / 20)
+    assert model.dac_ratio(0, 7) == pytest.approx(17 / 24)
 
 
 def _parameters():
@@ -263,7 +263,7 @@ def _parameters():
 def test_supply_current_follows_the_dac():
     parameters = _parameters()
     assert model.supply_current_ma(parameters, 6) == pytest.approx(5.5)
-    assert model.supply_current_ma(parameters, 12) == pytest.approx(5.5 * 30 / 24)
+    assert model.supply_current_ma(parameters, 12) == pytest.approx(5.5 * 29 / 23)
 
 
 # Parameter files
