@@ -19,10 +19,11 @@ tran 1n 30u 0 2n
 let idd = -i(vdd)
 meas tran idd_off avg idd from=0.5u to=0.95u
 meas tran idd_final avg idd from=25u to=30u
+meas tran iref_pin_v avg v(iref) from=25u to=30u
 let deviation = abs(idd/idd_final - 1)
 meas tran t_settle when deviation=0.02 cross=last
 let settle_us = (t_settle - 1u)*1e6
 let idd_off_ua = idd_off*1e6
-print settle_us idd_off_ua
+print settle_us idd_off_ua iref_pin_v
 .endc
 .end
