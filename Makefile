@@ -9,7 +9,7 @@ CONFIG := signoff/kudlna.toml
 GATE_CORNERS := tt ss_hot ff_cold
 GATE_SIMS := build/signoff/kudlna.sim.gate/spec/gate
 
-.PHONY: all deps layout pictures match gate test pytest signoff pending crossings touchstone linearity clean datasheet
+.PHONY: all deps layout pictures match gate test pytest signoff pending crossings touchstone linearity clean datasheet wireload
 
 all: deps layout build/match/match.sp
 
@@ -28,13 +28,21 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # first and its absence fails the recipe.
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	rm -f $@
+	rm -f $@ $(@:.gds=.lef)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@grep -i "error" build/layout/$*.log | grep -v "^DRC" || true
 	test -s $@ || { echo "layout: $< wrote no GDS, see build/layout/$*.log" >&2; exit 1; }
 
 LAYOUTS := $(foreach block,$(LAYOUT_BLOCKS),build/layout/$(block).gds)
-layout: $(LAYOUTS)
+
+# the macro reads its leaves' GDS from build/layout and writes its LEF beside its own
+MACRO := build/layout/kudlna_macro.gds
+MACRO_LEF := build/layout/kudlna_macro.lef
+$(MACRO): $(LAYOUTS)
+$(MACRO_LEF): $(MACRO)
+	test -s $@ || { echo "layout: no LEF written, see build/layout/kudlna_macro.log" >&2; exit 1; }
+
+layout: $(LAYOUTS) $(MACRO_LEF)
 
 # gate impedance of the amplifier at the three corners that the rounding weighs
 # signoff sim empties its one run folder each time, so the corners run one by one.
@@ -57,10 +65,19 @@ build/match/match.sp: $(GATE_CSVS) kudlna/fano.py kudlna/match.py kudlna/gate.py
 match: build/match/match.sp
 	cp build/match/match.sp module/match.sp
 
+# wiring that the assembly adds between blocks: the macro's extraction less its
+# leaves' own, beside the loads that kudlna_core holds (the README compares them)
+wireload: layout
+	signoff extract signoff/kudlna_macro.toml kudlna_macro
+	signoff extract $(CONFIG) $(LAYOUT_BLOCKS)
+	mkdir -p build/wireload
+	$(PYTHON) -m kudlna.wireload --macro build/extracted/kudlna_macro.spice \
+	  $(foreach block,$(LAYOUT_BLOCKS),--leaf $(block)=build/extracted/$(block).spice) | tee build/wireload/wireload.md
+
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: build/match/match.sp
+signoff: build/match/match.sp $(MACRO_LEF)
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done
@@ -160,7 +177,7 @@ linearity: $(RECORDS)
 # layout pictures for the docs, committed; KLAYOUT_PYTHON must have the klayout module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 pictures: layout
-	for block in $(LAYOUT_BLOCKS); do \
+	for block in $(LAYOUT_BLOCKS) kudlna_macro; do \
 	  $(KLAYOUT_PYTHON) -m kudlna.layout_png build/layout/$$block.gds doc/layout_$$block.png || exit 1; \
 	done
 

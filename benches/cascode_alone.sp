@@ -26,18 +26,18 @@ xnr3 vb1 vb1 vss_chip vss_chip sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=
 xnr4 vb1 vb1 vss_chip vss_chip sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xc1a vb1 vss_chip sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1b vb1 vss_chip sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-cw_vb1 vb1 vss_chip 40f
+cw_vb1 vb1 vss_chip 30.9f
 
 * VBC at VDD through the bias switch
 rvbc vdd_chip vbc 1k
-cw_vbc vbc vss_chip 40f
+cw_vbc vbc vss_chip 13.7f
 
 * stage 2 input: its coupling MIM into the gain device's gate
 * The 1 Mohm only gives the gate node a DC path for the operating point.
 xcc ld g2 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 cg2 g2 vss_chip 60f
 rg2 g2 vss_chip 1meg
-cw_ld ld vss_chip 25f
+cw_ld ld vss_chip 18.3f
 
 .control
 op

@@ -4,7 +4,7 @@
 * The coils and wire loads of kudlna_core come in as parameters from kudlna.model,
 * which writes the coils' series R from L and the coils' Q, not from the top netlist.
 .param ls=1.2n rls=1.53 ld=14.5n rld=18.52
-.param cw_rfin=20f cw_ibias=30f cw_vb1=40f cw_vbc=40f cw_vbp=40f cw_ld=25f cw_rfout=20f
+.param cw_rfin=20f cw_ibias=30.7f cw_vb1=30.9f cw_vbc=13.7f cw_vbp=1.5f cw_ld=18.3f cw_rfout=20f
 
 * supply, one bond wire, a sense source for each block, and the package's
 * ground return shared by both stages

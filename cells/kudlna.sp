@@ -20,13 +20,15 @@ rls LS_R MGND 1.53
 lld VDD LD_R 14.5n
 rld LD_R LD 18.52
 
-* wire loads between blocks and to the pads
+* wiring between blocks, as the macro's extraction gives it (make wireload),
+* and estimates of the wiring to the pad and to the mixer outside the macro
+cw_ibias IBIAS VSS 30.7f
+cw_vb1 VB1 VSS 30.9f
+cw_vbc VBC VSS 13.7f
+cw_vbp VBP VSS 1.5f
+cw_ld LD VSS 18.3f
+cw_en EN VSS 25.0f
 cw_rfin RFIN VSSRF 20f
-cw_ibias IBIAS VSS 30f
-cw_vb1 VB1 VSS 40f
-cw_vbc VBC VSS 40f
-cw_vbp VBP VSS 40f
-cw_ld LD VSS 25f
 cw_rfout RFOUT VSS 20f
 
 .ends kudlna_core
@@ -34,3 +36,12 @@ cw_rfout RFOUT VSS 20f
 .subckt kudlna VDD VSS VSSRF MGND RFIN RFOUT IREF EN TRIM3 TRIM2 TRIM1 TRIM0
 xcore VDD VSS VSSRF MGND RFIN RFOUT IREF EN TRIM3 TRIM2 TRIM1 TRIM0 G G kudlna_core
 .ends kudlna
+
+* The drawn macro with the same coils in kudlna's place, for the macro's own bench
+.subckt kudlna_macro_top VDD VSS VSSRF MGND RFIN RFOUT IREF EN TRIM3 TRIM2 TRIM1 TRIM0
+xmacro VDD VSS VSSRF RFIN RFOUT LS LD IREF EN TRIM3 TRIM2 TRIM1 TRIM0 kudlna_macro
+lls LS LS_R 1.2n
+rls LS_R MGND 1.53
+lld VDD LD_R 14.5n
+rld LD_R LD 18.52
+.ends kudlna_macro_top

@@ -10,9 +10,10 @@ from kudlna.datasheet_inputs import (
     LINEARITY_LOADS, TARGET_MA, TYPICAL_CORNER, DatasheetError, Row, curve_files, gate_resistances, load_model,
     model_at_centre, model_call, model_corners, model_parameters_path, model_temperature, model_trim,
     nominal, package_conditions, read_config, read_curves, read_figures, read_linearity, read_pending, read_report,
-    read_sizes, read_values, run_identity, typical_point, worst_points,
+    read_sizes, read_toml, read_values, run_identity, typical_point, worst_points,
 )
 from kudlna.datasheet_plots import PLOTS, plot_nf, plot_sparams, plot_temperature, plot_trim
+from kudlna.lef import LefError, pin_table, read_lef
 from kudlna.datasheet_tables import (
     check_worst, extraction_note, goal_lines, join_names, limit_text, number, row_status, source_label, summary,
     transistor_source,
@@ -23,6 +24,9 @@ PENDING = "signoff/pending"
 LINEARITY = "doc/linearity.csv"
 SIZES = "build/datasheet/layout_size.json"
 BLOCK_RUNS = "build/signoff"
+MACRO = "kudlna_macro"
+MACRO_LEF = "build/layout/kudlna_macro.lef"
+MACRO_ROW = "macro_gain_db"
 
 IREF_UA = 50.0
 RESET_CODE = 8
@@ -132,6 +136,13 @@ def _heading(data, facts):
     ]
 
 
+def _row_high(data, name):
+    rows = {row.name: row for row in data["config"].rows}
+    if name not in rows or not rows[name].values:
+        raise DatasheetError(f"the run has no values of {name}")
+    return max(value.value for value in rows[name].values)
+
+
 def _pins(data, facts):
     vdd_low, vdd_high = facts.vdd
     iref_low, iref_high = facts.iref
@@ -149,8 +160,8 @@ def _pins(data, facts):
         "| RFIN | RF input | from the module network through the pad; DC-blocked on chip and held at 0 V "
         "by 20 kohm | | | | |",
         "| RFOUT | RF output | to the mixer input (250 fF // 2 kohm); DC-blocked on chip | | | | |",
-        f"| IREF | current input | reference current into the pin; the plan holds the pin at most 0.9 V, "
-        f"which these runs do not measure "
+        f"| IREF | current input | reference current into the pin; the pin sits at "
+        f"{number(_row_high(data, 'iref_pin_voltage'))} V at most (iref_pin_voltage) "
         f"| {number(IREF_UA * iref_low)} | {number(IREF_UA)} | {number(IREF_UA * iref_high)} | uA |",
         "| EN | digital input | 1 turns the amplifier on; CMOS levels at VDD | | | | |",
         f"| TRIM3..TRIM0 | digital inputs | trim code, TRIM3 the MSB; reset code {RESET_CODE} "
@@ -357,6 +368,37 @@ def _layout(data, facts):
     ]
 
 
+def _macro(data, facts):
+    macro = data["macro"]
+    lef = macro["lef"]
+    lines = [
+        "## The macro",
+        "",
+        f"{MACRO} holds the four blocks in {lef.width:.2f} x {lef.height:.2f} um, the SIZE of its LEF abstract "
+        f"({data['macro_lef']}, written by Magic's `lef write -hide` in `make layout`). lna_cascode is placed on "
+        "the left with its coil pins on the bottom edge. lna_fb, lna_bias (turned upside down, so that VBP and "
+        "EN face lna_fb) and lna_trimdac are stacked on the right. Two met5 stripes between the columns carry "
+        "VSS and VDD, and the signals between blocks run on met3 risers and met2 stubs beside them. LD reaches "
+        "lna_fb over lna_cascode on met5. The coils stay outside the macro, on LS and LD. The pins, from the LEF:",
+        "",
+        *pin_table(lef),
+        "",
+        f"The macro's own run ({macro['run_name']}, verdict SIGNOFF {macro['report']['verdict']}) passes drc, "
+        f"lvs, pex and lef on the flat macro, and holds one row, {MACRO_ROW}: S21 at 2.44 GHz of the extracted "
+        "macro with the coils, the module network and the package, at the code that the production trim picks "
+        "on the macro itself, with M1's and M2's gate resistance.",
+        "",
+        "| corner | trim code | S21 at 2.44 GHz (dB) | limit | status |",
+        "|---|---|---|---|---|",
+    ]
+    row = macro["row"]
+    for value in row["values"]:
+        lines.append(f"| {value.point.corner} | {macro['codes'][value.point.corner]} | {number(value.value)} "
+                     f"| {limit_text(row['min'], None, 'dB')} | {'met' if value.value >= row['min'] else 'missed'} |")
+    lines += ["", f"![{MACRO}]({data['pictures'][MACRO]})", ""]
+    return lines
+
+
 def _touchstone(data, facts):
     return [
         "## Touchstone files",
@@ -387,7 +429,8 @@ def _run(data, facts):
     return lines
 
 
-SECTIONS = (_heading, _pins, _conditions, _package, _gate_resistance, _electrical, _curves, _linearity, _layout, _touchstone, _run)
+SECTIONS = (_heading, _pins, _conditions, _package, _gate_resistance, _electrical, _curves, _linearity, _layout, _macro,
+            _touchstone, _run)
 
 
 def render(data):
@@ -412,6 +455,10 @@ def collect(args):
         (args.pending, "pending list"),
         (args.linearity, "make linearity"),
         (args.sizes, "kudlna.layout_size"),
+        (args.macro_lef, "make layout"),
+        (Path(args.block_runs) / MACRO / "report.json", f"{MACRO}'s own run"),
+        (Path(args.block_runs) / MACRO / "spec" / "values.csv", f"{MACRO}'s own run"),
+        (out / f"layout_{MACRO}.png", "make pictures"),
     ]
     missing = _missing(required)
     config = read_config(args.config) if Path(args.config).is_file() else None
@@ -467,6 +514,34 @@ def _trim_points(typical, rows):
     }
 
 
+def read_macro(run, lef_path, config_path):
+    """The macro's LEF, its own run's row by corner with the trimmed codes, and which run it was."""
+    try:
+        lef = read_lef(lef_path)
+    except LefError as error:
+        raise DatasheetError(str(error)) from None
+    report = read_report(run / "report.json")
+    values = read_values(run / "spec" / "values.csv").get(MACRO_ROW)
+    if not values:
+        raise DatasheetError(f"{run}: no values of {MACRO_ROW}")
+    specs = [spec for spec in read_toml(config_path).get("spec", []) if spec.get("name") == MACRO_ROW]
+    if len(specs) != 1 or "min" not in specs[0]:
+        raise DatasheetError(f"{config_path}: no row {MACRO_ROW} with a min")
+    codes = {}
+    for value in values:
+        corner = value.point.corner
+        figures = read_figures(run / "spec" / "macro" / corner / "command.log")
+        if "code" not in figures:
+            raise DatasheetError(f"{run}: the macro bench at {corner} printed no code")
+        codes[corner] = int(figures["code"])
+    when, commit, changed = run_identity(run / "report.json", report)
+    run_name = f"signoff {report['version']} run of {config_path} on {when:%Y-%m-%d}, commit {commit}"
+    if changed:
+        run_name += f" with uncommitted changes in {', '.join(changed)}"
+    return {"lef": lef, "report": report, "row": {"values": values, "min": specs[0]["min"]}, "codes": codes,
+            "run_name": run_name}
+
+
 def generate(args):
     run, out, config, points, model = collect(args)
     report = read_report(run / "report.json")
@@ -487,7 +562,7 @@ def generate(args):
     model_current, model_gain = model_trim(model, parameters[TYPICAL_CORNER])
     trim_points = _trim_points(typical, rows)
 
-    pictures = {block: os.path.relpath(out / f"layout_{block}.png", out) for block in config.drawn}
+    pictures = {block: os.path.relpath(out / f"layout_{block}.png", out) for block in [*config.drawn, MACRO]}
     data = {
         "run": args.run,
         "config_path": args.config,
@@ -506,6 +581,8 @@ def generate(args):
         "pending": pending,
         "package": package_conditions(model),
         "gate_resistance": gate_resistances(run, config),
+        "macro": read_macro(Path(args.block_runs) / MACRO, args.macro_lef, args.macro_config),
+        "macro_lef": args.macro_lef,
     }
     images = {
         "sparams": plot_sparams(curves, rows["gain_band"].minimum, rows["s11_band"].maximum),
@@ -531,6 +608,8 @@ def main(argv=None):
     parser.add_argument("--linearity", default=LINEARITY)
     parser.add_argument("--sizes", default=SIZES)
     parser.add_argument("--block-runs", default=BLOCK_RUNS, help="folder of the drawn blocks' own runs")
+    parser.add_argument("--macro-lef", default=MACRO_LEF)
+    parser.add_argument("--macro-config", default=f"signoff/{MACRO}.toml")
     args = parser.parse_args(argv)
     try:
         path = generate(args)

@@ -116,7 +116,7 @@ class Config:
     drawn: dict
 
 
-def _read_toml(path):
+def read_toml(path):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
@@ -133,9 +133,9 @@ def read_config(path, root="."):
     """
     path = Path(path)
     root = Path(root)
-    top = _read_toml(path)
+    top = read_toml(path)
     includes = top.get("include", [])
-    parts = [_read_toml(root / name) for name in ([includes] if isinstance(includes, str) else includes)]
+    parts = [read_toml(root / name) for name in ([includes] if isinstance(includes, str) else includes)]
     parts.append(top)
 
     rows, corners, goals, cells = [], [], [], []

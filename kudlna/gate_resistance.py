@@ -54,6 +54,9 @@ M1 = Site("m1", "lna_cascode", "LS")
 M2 = Site("m2", "lna_cascode", "LD")
 SITES = (M1, M2)
 
+# the same devices in the flat extraction of the assembled macro
+MACRO_SITES = (Site("m1", "kudlna_macro", "LS"), Site("m2", "kudlna_macro", "LD"))
+
 
 def tech_path():
     root = os.environ.get("PDK_ROOT")
@@ -322,7 +325,7 @@ def rewrite_file(source, target, res="typical", sites=SITES):
     return inserted
 
 
-def bench_netlist(environ=os.environ):
+def bench_netlist(environ=os.environ, sites=SITES):
     """The netlist that signoff hands a command bench, rewritten into its run folder.
 
     Returns the new netlist's path and lines of figures (one a site) for the
@@ -336,5 +339,5 @@ def bench_netlist(environ=os.environ):
     if res not in RES_NAMES:
         raise GateResistanceError(f"SIGNOFF_RES is {res!r}, not one of {', '.join(RES_NAMES)}")
     target = folder / f"{source.stem}_gate_resistance{source.suffix}"
-    inserted = rewrite_file(source, target, RES_NAMES[res])
+    inserted = rewrite_file(source, target, RES_NAMES[res], sites)
     return target, [f"{found.site.name}_gate_ohm = {found.resistance_ohm:g}" for found in inserted]

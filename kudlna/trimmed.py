@@ -30,17 +30,29 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck_body(path):
-    """A bench deck less its title and .end, with its includes made absolute."""
+DUT_LINE = re.compile(r"(?i)^(xdut\S*\s.*\s)kudlna\s*$")
+
+
+def deck_body(path, top=None):
+    """A bench deck less its title and .end, with its includes made absolute.
+
+    With top, the deck's kudlna instances become that subcircuit instead.
+    """
     lines = Path(path).read_text().split("\n")[1:]
     body = []
+    swapped = 0
     for line in lines:
         if line.strip().lower() == ".end":
             continue
         match = re.match(r"(?i)^\.include\s+['\"]?([^'\"\s]+)", line)
         if match:
             line = f'.include "{(Path(path).parent / match[1]).resolve()}"'
+        if top and DUT_LINE.match(line):
+            line = DUT_LINE.sub(rf"\g<1>{top}", line)
+            swapped += 1
         body.append(line)
+    if top and not swapped:
+        raise BenchError(f"{path}: no xdut instance of kudlna to replace with {top}")
     return "\n".join(body)
 
 
@@ -105,14 +117,15 @@ def figures(text, names, source):
 class NgspiceTester:
     """Supply current at 27 C and 1.8 V, one ngspice run for each code asked."""
 
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, top=None):
         self.folder = Path(folder)
         self.header, self.netlist = header, netlist
+        self.top = top
 
     def __call__(self, code):
         deck = self.folder / f"trim_code{code}.sp"
         tail = header_params(self.header) + [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}", f".param code={code}"]
-        write_deck(deck, f"kudlna trim at code {code}", self.header, self.netlist, deck_body(BENCHES / "trim.sp"), tail)
+        write_deck(deck, f"kudlna trim at code {code}", self.header, self.netlist, deck_body(BENCHES / "trim.sp", self.top), tail)
         text = run_ngspice(deck)
 
         answers = []
@@ -131,14 +144,14 @@ class NgspiceTester:
         return answers[0]
 
 
-def bench_inputs():
+def bench_inputs(sites=gate_resistance.SITES):
     """Header, netlist and run folder of a command bench, with M1's and M2's gate resistance in the netlist.
 
     The inserted resistances are printed as figures.
     """
     try:
         header, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "DIR"))
-        netlist, lines = gate_resistance.bench_netlist()
+        netlist, lines = gate_resistance.bench_netlist(sites=sites)
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set (run under signoff)") from None
     except gate_resistance.GateResistanceError as error:

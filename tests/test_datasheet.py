@@ -122,13 +122,15 @@ def test_values_with_an_unknown_row_fail(tmp_path, config):
 def arguments(run, tmp_path):
     return ["--run", str(run), "--out", str(tmp_path / "out"), "--config", str(CASES / "datasheet.toml"),
             "--pending", str(tmp_path / "pending"), "--linearity", str(tmp_path / "linearity.csv"),
-            "--sizes", str(tmp_path / "sizes.json"), "--block-runs", str(tmp_path / "blocks")]
+            "--sizes", str(tmp_path / "sizes.json"), "--block-runs", str(tmp_path / "blocks"),
+            "--macro-lef", str(tmp_path / "macro.lef"), "--macro-config", str(CASES / "macro.toml")]
 
 
 def test_missing_inputs_are_named(tmp_path, capsys):
     assert datasheet.main(arguments(tmp_path / "run", tmp_path)) == 1
     error = capsys.readouterr().err
-    for name in ("report.json", "values.csv", "table.md", "pending", "linearity.csv", "sizes.json"):
+    for name in ("report.json", "values.csv", "table.md", "pending", "linearity.csv", "sizes.json", "macro.lef",
+                 "blocks/kudlna_macro/report.json", "blocks/kudlna_macro/spec/values.csv", "layout_kudlna_macro.png"):
         assert name in error
     assert not (tmp_path / "out").exists()
 
@@ -272,3 +274,42 @@ def test_gate_resistances_missing_a_figure_fail(tmp_path, config):
         write_trimmed_log(tmp_path, corner["name"], "m1_gate_ohm = 3.5\ncode = 7\n")
     with pytest.raises(DatasheetError, match="m2_gate_ohm"):
         inputs.gate_resistances(tmp_path, config)
+
+
+def macro_run(tmp_path, codes={"tt": 5, "ss_cold": 7}, gains={"tt": 13.39, "ss_cold": 13.98}):
+    run = tmp_path / "kudlna_macro"
+    (run / "spec").mkdir(parents=True)
+    (run / "report.json").write_text(json.dumps(
+        {"version": "1.6c", "verdict": "PASS", "figures": {}, "checks": {"spec": {}}, "inputs": {}}))
+    lines = ["row,where,value,unit,netlist"] + [f"macro_gain_db,{corner},{gain},dB,layout" for corner, gain in gains.items()]
+    (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    for corner, code in codes.items():
+        folder = run / "spec" / "macro" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"m1_gate_ohm = 3.49815\ncode = {code}\ngain_2g44_db = {gains[corner]}\n")
+    return run
+
+
+def test_macro_section_gives_size_pins_and_each_corner(tmp_path):
+    macro = datasheet.read_macro(macro_run(tmp_path), CASES / "macro.lef", CASES / "macro.toml")
+    assert macro["codes"] == {"tt": 5, "ss_cold": 7}
+    lines = datasheet._macro({"macro": macro, "macro_lef": "macro.lef", "pictures": {"kudlna_macro": "m.png"}}, None)
+    text = "\n".join(lines)
+    assert "20.00 x 10.00 um" in text
+    assert "| IN | input | analog | met3 | 0.00, 4.00 - 1.00, 6.00 | left |" in text
+    assert "| tt | 5 | 13.39 | >= 10 dB | met |" in text
+    assert "| ss_cold | 7 | 13.98 | >= 10 dB | met |" in text
+
+
+def test_macro_without_a_code_fails(tmp_path):
+    run = macro_run(tmp_path)
+    (run / "spec" / "macro" / "tt" / "command.log").write_text("gain_2g44_db = 13.39\n")
+    with pytest.raises(DatasheetError, match="printed no code"):
+        datasheet.read_macro(run, CASES / "macro.lef", CASES / "macro.toml")
+
+
+def test_macro_without_its_row_fails(tmp_path):
+    config = tmp_path / "macro.toml"
+    config.write_text('kind = "analog"\n')
+    with pytest.raises(DatasheetError, match="no row macro_gain_db"):
+        datasheet.read_macro(macro_run(tmp_path), CASES / "macro.lef", config)

@@ -218,3 +218,16 @@ def test_bench_netlist_writes_into_the_run_folder(tmp_path, monkeypatch):
 def test_bench_netlist_refuses_a_missing_setting(environ):
     with pytest.raises(gr.GateResistanceError):
         gr.bench_netlist(environ)
+
+
+def test_rewrite_finds_m1_and_m2_in_the_flat_macro():
+    text = (CASES / "gate_macro.spice").read_text()
+    rewritten, inserted = gr.rewrite(text, KIT, sites=gr.MACRO_SITES)
+
+    m1, m2 = inserted
+    assert (m1.fingers, m1.gate_net, m2.fingers, m2.gate_net) == (2, "xcas_g1", 2, "vbc")
+    assert m1.resistance_ohm == pytest.approx(419.8 / 2, abs=0.05)
+    devices = mosfet_lines(rewritten, "kudlna_macro")
+    assert {fields[2] for fields in devices} == {"xcas_g1_m1_poly", "vbc_m2_poly", "g"}
+    assert [found.resistance_ohm for found in gr.check(rewritten, KIT, gr.MACRO_SITES)] == \
+        [m1.resistance_ohm, m2.resistance_ohm]

@@ -160,7 +160,7 @@ def test_main_prints_the_number_of_measurements(monkeypatch, tmp_path, capsys, t
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tester.netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(trimmed, "rf_decks", lambda folder, header, netlist, code: {"nf_max_db": 2.0 + code})
-    monkeypatch.setattr(trimmed.gate_resistance, "bench_netlist", lambda: (tester.netlist, ["m1_gate_ohm = 3.5"]))
+    monkeypatch.setattr(trimmed.gate_resistance, "bench_netlist", lambda sites: (tester.netlist, ["m1_gate_ohm = 3.5"]))
 
     assert trimmed.main(["--trim-only"] if trim_only else []) == 0
     printed = capsys.readouterr().out.split("\n")
@@ -180,7 +180,7 @@ def test_main_fails_on_a_failed_code(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tester.header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tester.netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(trimmed.gate_resistance, "bench_netlist", lambda: (tester.netlist, []))
+    monkeypatch.setattr(trimmed.gate_resistance, "bench_netlist", lambda sites: (tester.netlist, []))
     assert trimmed.main(["--trim-only"]) == 1
     assert "code =" not in capsys.readouterr().out
 
@@ -199,3 +199,32 @@ def test_main_outside_signoff_fails(monkeypatch):
     for name in ("HEADER", "NETLIST", "DIR"):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     assert trimmed.main([]) == 1
+
+
+def test_deck_body_puts_the_top_in_place_of_kudlna(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\nxdut a b c kudlna\nxdut2 d e kudlna\nxmix a b mixer_load\n.end\n")
+    body = trimmed.deck_body(deck, top="kudlna_macro_top")
+    assert "xdut a b c kudlna_macro_top" in body and "xdut2 d e kudlna_macro_top" in body
+    assert "xmix a b mixer_load" in body
+    assert trimmed.deck_body(deck).count("kudlna_macro_top") == 0
+
+
+def test_deck_body_without_a_kudlna_instance_refuses_a_top(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\nxdut a b c kudlna_core\n.end\n")
+    with pytest.raises(trimmed.BenchError, match="no xdut instance of kudlna"):
+        trimmed.deck_body(deck, top="kudlna_macro_top")
+
+
+def test_the_trim_deck_runs_the_macro_top():
+    body = trimmed.deck_body(trimmed.BENCHES / "trim.sp", top="kudlna_macro_top")
+    assert re.search(r"(?m)^xdut .* kudlna_macro_top$", body)
+
+
+def test_the_macro_top_has_kudlna_core_coils():
+    from kudlna import model
+
+    coils = ["lls", "rls", "lld", "rld"]
+    path = trimmed.ROOT / "cells" / "kudlna.sp"
+    assert model._values(path, "kudlna_macro_top", coils) == model._values(path, "kudlna_core", coils)
