@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from kudlna.gate_resistance import _logical_lines
+from kudlna.gate_resistance import GateResistanceError, _logical_lines, _subckt_span
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
@@ -28,15 +28,10 @@ def farads(text):
 def subcircuit(path, cell):
     """Ports and lines of one subcircuit of a netlist."""
     lines = _logical_lines(Path(path).read_text())
-    starts = [index for index, line in enumerate(lines)
-              if [word.lower() for word in line.split()[:2]] == [".subckt", cell.lower()]]
-    if len(starts) != 1:
-        raise WireLoadError(f"{path}: {len(starts)} definitions of {cell}")
-    start = starts[0]
-    end = next((index for index in range(start + 1, len(lines))
-                if lines[index].split()[:1] and lines[index].split()[0].lower() == ".ends"), None)
-    if end is None:
-        raise WireLoadError(f"{path}: {cell} has no .ends")
+    try:
+        start, end = _subckt_span(lines, cell)
+    except GateResistanceError as error:
+        raise WireLoadError(f"{path}: {error}") from None
     ports = [word for word in lines[start].split()[2:] if "=" not in word]
     return ports, lines[start + 1:end]
 

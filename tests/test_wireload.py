@@ -73,9 +73,9 @@ def test_a_cell_without_capacitors_fails(tmp_path):
 def test_a_missing_or_doubled_cell_fails(tmp_path):
     netlist = tmp_path / "twice.spice"
     netlist.write_text(".subckt top A\nC0 A 0 1f\n.ends\n.subckt top A\nC0 A 0 1f\n.ends\n")
-    with pytest.raises(wireload.WireLoadError, match="2 definitions of top"):
+    with pytest.raises(wireload.WireLoadError, match="2 definitions of subcircuit top"):
         wireload.net_capacitance(netlist, "top")
-    with pytest.raises(wireload.WireLoadError, match="0 definitions of other"):
+    with pytest.raises(wireload.WireLoadError, match="0 definitions of subcircuit other"):
         wireload.net_capacitance(netlist, "other")
 
 
