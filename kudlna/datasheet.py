@@ -13,11 +13,11 @@ from kudlna.datasheet_inputs import (
     read_sizes, read_toml, read_values, run_identity, typical_point, worst_points,
 )
 from kudlna.datasheet_plots import PLOTS, plot_nf, plot_sparams, plot_temperature, plot_trim
-from kudlna.lef import LefError, pin_table, read_lef
 from kudlna.datasheet_tables import (
     check_worst, extraction_note, goal_lines, join_names, limit_text, number, row_status, source_label, summary,
     transistor_source,
 )
+from kudlna.lef import LefError, pin_table, read_lef
 
 CONFIG = "signoff/kudlna.toml"
 PENDING = "signoff/pending"
@@ -92,18 +92,24 @@ class Facts:
     worst: list
 
 
+def _run_name(report, config_path, identity):
+    when, commit, changed = identity
+    name = f"signoff {report['version']} run of {config_path} on {when:%Y-%m-%d}, commit {commit}"
+    if changed:
+        name += f" with uncommitted changes in {', '.join(changed)}"
+    return name
+
+
 def page_facts(data):
     """What several sections of the page quote: the run, the typical corner and the ranges."""
     config, report = data["config"], data["report"]
-    when, commit, changed = data["identity"]
+    when, commit, _ = data["identity"]
     typical = data["curves"][0]
     corner = _typical_corner(config.corners)
     vdd = _corner_range(config.corners, "vdd")
     temp = _corner_range(config.corners, "temp")
     iref = _iref_range(config)
-    run_name = f"signoff {report['version']} run of {data['config_path']} on {when:%Y-%m-%d}, commit {commit}"
-    if changed:
-        run_name += f" with uncommitted changes in {', '.join(changed)}"
+    run_name = _run_name(report, data["config_path"], data["identity"])
     caption_run = f"Signoff run of {when:%Y-%m-%d} on commit {commit}."
     transistors = transistor_source(config)
     schematic = [cell for cell in config.cells if cell not in config.drawn]
@@ -534,10 +540,7 @@ def read_macro(run, lef_path, config_path):
         if "code" not in figures:
             raise DatasheetError(f"{run}: the macro bench at {corner} printed no code")
         codes[corner] = int(figures["code"])
-    when, commit, changed = run_identity(run / "report.json", report)
-    run_name = f"signoff {report['version']} run of {config_path} on {when:%Y-%m-%d}, commit {commit}"
-    if changed:
-        run_name += f" with uncommitted changes in {', '.join(changed)}"
+    run_name = _run_name(report, config_path, run_identity(run / "report.json", report))
     return {"lef": lef, "report": report, "row": {"values": values, "min": specs[0]["min"]}, "codes": codes,
             "run_name": run_name}
 

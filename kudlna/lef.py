@@ -1,7 +1,6 @@
 """The macro's size and pins from its LEF abstract, for the datasheet and the README."""
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -35,9 +34,6 @@ class Macro:
     width: float
     height: float
     pins: dict
-
-
-STATEMENT = re.compile(r"[^;]*;|\S+")
 
 
 def _number(text, where):
