@@ -5,8 +5,9 @@ The four locked corners pair slow silicon with low supply and fast silicon with 
 and move the passives with the transistors. The crossings below pair them the other way. Each
 block's shortest bench and the trimmed bench were run once at each crossing, outside CI, by
 ``make crossings`` (see the Makefile), at iref_scale 0.8, 1.0 and 1.2. The mismatch samples are
-off in these runs (``--samples 0``). Every run simulates the extracted lna_cascode, lna_bias and
-lna_trimdac and the schematic of lna_fb, with the module network committed at the time.
+off in these runs (``--samples 0``). Up to the fourth round every run simulates the extracted
+lna_cascode, lna_bias and lna_trimdac and the schematic of lna_fb, and from the fifth all four
+blocks extracted, with the module network committed at the time.
 
 .. list-table::
    :header-rows: 1
@@ -432,3 +433,130 @@ S11 over the band still holds the -10 dB budget at twice the return, now by 0.08
 Against the third round, the gate resistance and the regenerated network took 0.6 dB (twice the
 return) to 0.9 dB (nominal) of S11 margin at ss_hot. The worst noise figure is 3.17, 3.20 and 3.26 dB (ss_hot) at the three returns,
 and mu stays at 1.105 or more. No case after the trim missed.
+
+Fifth round: lna_fb drawn and the macro's wire loads
+----------------------------------------------------
+
+Run on 2026-12-25 on the tree of 619423c, whose circuits are those of 20a1e9f: lna_fb simulated
+from its layout, the DAC's base leg at 17 units, and kudlna_core's loads between blocks from
+the macro's extraction. The four crossings first, at the nominal return:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Q_BP
+     - DAC step (uA)
+     - settle (us)
+     - PM (deg)
+     - S21 min (dB)
+     - S11 max (dB)
+     - NF max (dB)
+     - mu min
+     - tran gain (dB)
+     - trim error (%)
+   * - ss, -20 C, 1.98 V
+     - 4.33
+     - 164
+     - 3.81
+     - 58.7
+     - 14.00
+     - -13.04
+     - 2.29
+     - 1.052
+     - 13.27
+     - 0.91
+   * - ff, 85 C, 1.62 V, high
+     - 4.01
+     - 157
+     - 4.01
+     - 65.6
+     - 11.72
+     - -13.26
+     - 3.24
+     - 1.054
+     - 11.19
+     - 1.19
+   * - ss, -20 C, low
+     - 4.46
+     - 140
+     - 2.36
+     - 63.8
+     - 12.66
+     - -12.90
+     - 2.33
+     - 1.054
+     - 11.83
+     - 0.91
+   * - ss, 85 C, low
+     - **4.60**
+     - 151
+     - 2.38
+     - 63.3
+     - 12.70
+     - -12.58
+     - 3.09
+     - 1.053
+     - 11.91
+     - 0.91
+
+Q_BP at code 6 reaches 4.60 at ss, 85 C, low with IREF x0.8 (4.57 in the fourth round). As
+before, that is not the input that the network sees, since the trim picks code 13 there, and the
+trimmed S11 at that corner is -12.58 dB. With the base leg one unit smaller, code 6 now carries
+about 4% less current than it did, which accounts for most of the rise. The gate_q row at
+nominal IREF reads 4.44 (ss_hot).
+
+The return's crossings, after the production trim, each figure the worst over IREF x0.8, x1.0 and
+x1.2. The nominal column is ``signoff run signoff/kudlna.toml`` on 20a1e9f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S11 max, no return (dB)
+     - S11 max, nominal (dB)
+     - S11 max, twice (dB)
+     - S21 min, no return (dB)
+     - S21 min, nominal (dB)
+     - S21 min, twice (dB)
+   * - tt
+     - -16.16
+     - -13.52
+     - -11.42
+     - 12.90
+     - 13.05
+     - 13.12
+   * - ss_hot
+     - -14.80
+     - -12.12
+     - **-10.05**
+     - 13.69
+     - 13.82
+     - 13.86
+   * - ss_cold
+     - -15.23
+     - -12.57
+     - -10.49
+     - 13.53
+     - 13.65
+     - 13.68
+   * - ff_cold
+     - -16.13
+     - -14.49
+     - -12.78
+     - 13.07
+     - 13.26
+     - 13.36
+   * - ss_hot_low
+     - -14.89
+     - -12.58
+     - -10.70
+     - 12.52
+     - 12.70
+     - 12.80
+
+S11 over the band holds the -10 dB budget at twice the return by 0.05 dB (ss_hot, IREF x0.8).
+The worst noise figure is 3.17, 3.20 and 3.27 dB (ss_hot) at the three returns. mu is 1.049 at
+worst with no return and 1.050 at twice the return (ss_hot, IREF x1.2), against 1.105 in the
+fourth round: the drawn lna_fb lowers it at 20 GHz (``doc/note_lna_fb_layout.rst``). No case
+after the trim missed a row's limit.

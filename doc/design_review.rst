@@ -40,7 +40,8 @@ First review
    * - R4
      - A trim range centred on the reset code leaves IREF x0.8 short of 5.5 mA.
      - blocks trim_cover
-     - DAC of 24 units with a base of 18, 5.5 mA near code 6 at nominal IREF.
+     - DAC of 24 units with a base of 18 (17 since lna_fb was drawn,
+       ``doc/note_trim_range.rst``), 5.5 mA near code 6 at nominal IREF.
      - Row trim_cover at iref_scale 0.8, 1.0, 1.2 at every corner.
    * - R5
      - Gain follows gm in both stages, so the spread is 2.9-3.6 dB against 3 dB.
@@ -119,7 +120,9 @@ Second review
      - The bias mirrors' mismatch is not covered by the trim range's margin, and no bench
        samples it.
      - blocks trim_cover
-     - N0 = 18 of 24 units, which leaves about 10% at both ends of the IREF spread.
+     - N0 = 18 of 24 units, which leaves about 10% at both ends of the IREF spread. With
+       lna_fb drawn the bottom code ran out for one sample, and N0 is now 17
+       (``doc/note_trim_range.rst``).
      - Own row trim_cover_mismatch (the trim search over 30 mismatch samples at tt and
        iref_scale 0.8, 1.0, 1.2).
 

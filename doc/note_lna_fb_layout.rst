@@ -26,6 +26,15 @@ Its own row (stage2_gain, at least -9.2 dB) leaves about 1 dB at tt. The stage-2
 the extracted block keeps 58.5 degrees at ss_hot and 59.0 at ss_cold (loop bench of
 signoff/kudlna.toml, run with `signoff sim` while drawing).
 
+In the whole amplifier the drawn block costs about 0.7 dB of S21 and lowers mu. The sp bench
+at tt, code 8, IREF x0.8 to x1.2 (`signoff sim` on commit 20a1e9f, once as configured and once
+with a scratch copy of signoff/kudlna.toml that leaves lna_fb a schematic) gave S21 at 2.44 GHz
+12.44 to 14.92 dB against 13.13 to 15.60 dB, and mu 1.053 to 1.056 against 1.129 to 1.136. In
+``signoff run signoff/kudlna.toml`` on the same commit the least mu is 1.050 (ss_hot, IREF x1.2).
+At every corner and IREF it sits at 19.95 GHz, the last point of the sweep, and mu is still
+falling there. The limit of 1 holds over its 0.1-20 GHz range, and the plan's budget of 1.1 is
+missed. Nothing above 20 GHz was run.
+
 Two slips were found by Magic's DRC and LVS on the way and fixed in the script. The D bus's
 met2 touched the FB pad beside Rf, and the D bus's met3 ran too close to Co's capm
 (capm.11, capm.2b_a), so it was moved to y 30.6-32.2.

@@ -7,10 +7,10 @@ A bias mirror sets both stages from a reference current, and a 4-bit DAC on that
 the supply current to 5.5 mA in production. The input match is an off-chip Fano-Chebyshev
 band-pass network on the module, synthesised by `kudlna.match` from the gate impedance of the
 extracted first stage. A capacitive Norton transformer in that network turns the module's share
-of the gate's series C (9 pF in the network that `make match` made on 46123ef, with the
+of the gate's series C (9 pF in the network that `make match` made for 20a1e9f, with the
 package and M1's gate resistance) and brings Fano's source level of about 29 ohm to 50 ohm (`doc/note_match_norton.rst`).
-The first stage, the bias mirror and the trim DAC are drawn in Magic; the second stage is still
-a schematic.
+The four blocks are drawn in Magic and assembled into one hard macro, kudlna_macro, with its LEF
+abstract (see The macro below).
 
 ```
  module (off-chip)                   pad   kudlna macro, VDD 1.62-1.98 V
@@ -29,76 +29,85 @@ a schematic.
 ## Results
 
 Every figure below comes from one `signoff run signoff/kudlna.toml` (signoff 1.6c) on
-2026-12-24, on commit 46123ef. Its verdict is SIGNOFF PASS; the one row open in
-`signoff/pending` is the project's own, lna_fb's layout, under which signoff judges nothing.
-`doc/datasheet.md` is generated from the same run. Every row
-simulates the extracted layouts of lna_cascode, lna_bias and lna_trimdac (capacitance only)
-and the schematic of lna_fb with its estimated wire loads, so the status column says
-"extracted core". Every bench holds the amplifier in its package (see Package below), with the
-ground return at its nominal 0.1 nH and 0.03 ohm, and every RF bench holds M1's and M2's gate
-resistance (see Gate resistance below). "After trim" rows use the code that the production trim picks at 27 C and
-1.8 V, over the corners tt, ss_hot, ss_cold, ff_cold and ss_hot_low (ss, 1.62 V, 85 C, res and
-cap low, a crossing kept as a fifth corner) and IREF x0.8, x1.0, x1.2.
+2026-12-25, on commit 20a1e9f. Its verdict is SIGNOFF PASS, and `signoff/pending` is empty.
+`doc/datasheet.md` is generated from the same run. Every row simulates the extracted layouts of
+lna_cascode, lna_bias, lna_trimdac and lna_fb (capacitance only), joined by kudlna_core with
+the wire loads that the macro's extraction gives (see The macro below), so the status column
+says "extracted core". Every bench holds the amplifier in its package (see Package below), with
+the ground return at its nominal 0.1 nH and 0.03 ohm, and every RF bench holds M1's and M2's
+gate resistance (see Gate resistance below). "After trim" rows use the code that the production
+trim picks at 27 C and 1.8 V, over the corners tt, ss_hot, ss_cold, ff_cold and ss_hot_low (ss,
+1.62 V, 85 C, res and cap low, a crossing kept as a fifth corner) and IREF x0.8, x1.0, x1.2.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| gain_band: S21 over 2.36-2.5 GHz, after trim | >= 10 dB | 13.16 dB | ss_hot_low, IREF x1.2 | met, extracted core |
-| gain_2g44_low: S21 at 2.44 GHz, after trim | >= 10 dB | 13.38 dB | ss_hot_low, IREF x1.2 | met, extracted core |
-| gain_spread_db: spread of S21 at 2.44 GHz, after trim | <= 3 dB | 1.18 dB | over all | met, extracted core |
-| gain_spread_untrimmed_db: the same at reset code 8 (printed) | none | 3.76 dB | over all | printed |
+| gain_band: S21 over 2.36-2.5 GHz, after trim | >= 10 dB | 12.70 dB | ss_hot_low, IREF x1.2 | met, extracted core |
+| gain_2g44_low: S21 at 2.44 GHz, after trim | >= 10 dB | 12.94 dB | ss_hot_low, IREF x1.2 | met, extracted core |
+| gain_spread_db: spread of S21 at 2.44 GHz, after trim | <= 3 dB | 1.17 dB | over all | met, extracted core |
+| gain_spread_untrimmed_db: the same at reset code 8 (printed) | none | 3.85 dB | over all | printed |
 | s11_band: S11 over the band, after trim | <= -8 dB | -12.12 dB | ss_hot, IREF x1.0 | met, extracted core |
-| nf_band: noise figure over the band, after trim | <= 4.5 dB | 3.20 dB | ss_hot, IREF x1.0 | met, extracted core |
-| mu_stability: mu over 0.1-20 GHz, module and bare core | >= 1 | 1.106 | tt, IREF x1.0 | met, extracted core |
-| dac_monotonic: least DAC step, 30 mismatch samples | >= 0 uA | 171 uA | tt, sample 24 | met, extracted core |
-| idd_typical: supply current after trim | <= 11 mA | 5.52 mA | tt, IREF x0.8 | met, extracted core |
-| trim_cover: trimmed current from 5.5 mA | <= 3 % | 1.47 % | tt, IREF x1.2 | met, extracted core |
-| model_gain: model against transistors at 2.44 GHz | <= 0.5 dB | 0.048 dB | ff_cold | met, model against extracted core |
-| function_typical: transient gain, -30 dBm tone | >= 10 dB | 12.72 dB | tt, IREF x1.2 | met, extracted core |
-| function: the same at every corner | >= 10 dB | 12.37 dB | ss_hot_low, IREF x1.0 | met, extracted core |
-| loop_margin: stage-2 loop phase margin | >= 45 deg | 57.5 deg | ss_hot | met, extracted core |
-| startup: settling after EN rises | <= 10 us | 3.83 us | ss_cold, IREF x0.8 | met, extracted core |
+| nf_band: noise figure over the band, after trim | <= 4.5 dB | 3.20 dB | ss_hot, IREF x1.2 | met, extracted core |
+| mu_stability: mu over 0.1-20 GHz, module and bare core | >= 1 | 1.050 | ss_hot, IREF x1.2 | met, extracted core |
+| dac_monotonic: least DAC step, 30 mismatch samples | >= 0 uA | 156 uA | tt, sample 24 | met, extracted core |
+| idd_typical: supply current after trim | <= 11 mA | 5.53 mA | tt, IREF x0.8 | met, extracted core |
+| trim_cover: trimmed current from 5.5 mA | <= 3 % | 1.44 % | tt, IREF x1.2 | met, extracted core |
+| model_gain: model against transistors at 2.44 GHz | <= 0.5 dB | 0.043 dB | ff_cold | met, model against extracted core |
+| function_typical: transient gain, -30 dBm tone | >= 10 dB | 12.30 dB | tt, IREF x1.2 | met, extracted core |
+| function: the same at every corner | >= 10 dB | 11.91 dB | ss_hot_low, IREF x1.2 | met, extracted core |
+| loop_margin: stage-2 loop phase margin | >= 45 deg | 58.6 deg | ss_hot | met, extracted core |
+| startup: settling after EN rises | <= 10 us | 3.84 us | ss_cold, IREF x0.8 | met, extracted core |
 | s11_band_stretch (stretch) | <= -12 dB | -12.12 dB | ss_hot, IREF x1.0 | met, extracted core |
-| nf_typical_stretch (stretch) | <= 3 dB | 2.58 dB | tt, IREF x1.2 | met, extracted core |
+| nf_typical_stretch (stretch) | <= 3 dB | 2.59 dB | tt, IREF x1.2 | met, extracted core |
 
 The project adds rows of its own for cases found in design review:
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| gate_q: fitted Q_BP at the board side of the RFIN pad | <= 4.5 | 4.42 | ss_hot | met, extracted core |
+| gate_q: fitted Q_BP at the board side of the RFIN pad | <= 4.5 | 4.44 | ss_hot | met, extracted core |
 | load_compensation_drive: Vgs of stage 1's compensation device | >= 1.5 V | 1.62 V | ss_hot | met, extracted core |
-| trim_cover_mismatch: trim over 30 mismatch samples | <= 3 % | 2.95 % | tt, IREF x1.2, sample 29 | met, extracted core |
+| trim_cover_mismatch: trim over 30 mismatch samples | <= 3 % | 2.26 % | tt, IREF x1.2, sample 13 | met, extracted core |
+| iref_pin_voltage: IREF pin voltage at IREF x1.2, reset code | <= 0.9 V | 0.748 V | ss_cold | met, extracted core |
+
+At tt with nominal IREF the trim picks code 6, where S21 at 2.44 GHz is 13.36 dB, NF 2.53 dB
+and S11 over the band -13.54 dB. Drawing lna_fb cost about 0.7 dB of S21 against its schematic,
+and it took mu from about 1.13 to 1.05. The least mu sits at 20 GHz, the top of its range, at
+every corner, so the limit of 1 is met but the plan's budget of 1.1 is not
+(`doc/note_lna_fb_layout.rst`).
 
 The transient gain sits about 1 dB under the small-signal S21, because the function rows'
 -30 dBm tone is at the input 1 dB compression point (finding L2 in `doc/design_review.rst`).
-`make linearity` recorded an input P1dB of -30.03 dBm at tt into the port and the mixer, and
--30.82 dBm at worst (ss_hot into the port, and ss_cold into the mixer alone), on the extracted
-core in its package with the gate resistance, at the trimmed code (`doc/linearity.csv`, commit
-46123ef). IIP3 is -19.70 dBm at tt into the port, -20.00 dBm at tt into the mixer alone, and
--20.29 dBm at worst (ss_hot_low into the mixer alone). Every figure of that record was measured
-(the intercept is taken as `doc/note_iip3_accuracy.rst` describes). Three budgets of the plan
+`make linearity` recorded an input P1dB of -30.05 dBm at tt into the port and the mixer, and
+-30.87 dBm at worst (ss_cold into the mixer alone), on the extracted core in its package with
+the gate resistance, at the trimmed code (`doc/linearity.csv`, run on 2026-12-25 on the tree of
+619423c, whose circuits are those of 20a1e9f). IIP3 is -19.72 dBm at tt into the port, -20.03
+dBm at tt into the mixer alone, and -20.33 dBm at worst (ss_hot_low into the mixer alone).
+Every figure of that record was measured
+(the intercept is taken as `doc/note_iip3_accuracy.rst` describes). Four budgets of the plan
 are not met, though no limit rests on them. The bias block draws about 0.28 mA against 0.2 mA
-(lna_bias's own bench, extracted, at tt). Settling after EN takes up to 3.8 us against the
-3 us budget. The trim range is tight at its ends, since ff_cold at IREF x1.2 trims to code 0
-and ss_hot at IREF x0.8 to code 12, and with mismatch one sample at tt and IREF x1.2 sits on
-the bottom code (trim_cover_mismatch, `doc/note_gate_resistance.rst`).
+(lna_bias's own bench, extracted, at tt). Settling after EN takes up to 3.84 us against the
+3 us budget. mu reads 1.050 at worst against the 1.1 budget, as above. The trim range is tight
+at its ends: without mismatch ff_cold at IREF x1.2 trims to code 1 and ss_hot at IREF x0.8 to
+code 13, and the 30 mismatch samples at tt use codes 0 to 14 (trim_cover_mismatch,
+`doc/note_trim_range.rst`).
 
 ## Drawn blocks
 
 Each drawn block has a Magic script in `layout/`, its own configuration of kind analog in
 `signoff/`, and a bench that holds the block alone, loaded by a model of its next stage. The
-figures come from one `signoff run` of each configuration on 2026-12-24, on commit 46123ef, at
+figures come from one `signoff run` of each configuration on 2026-12-25, on commit 20a1e9f, at
 tt, ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low), on
 the extracted netlist. The pictures are made by `make pictures`.
 
 | block | size (um) | drc, lvs, pex | own row | worst value |
 |---|---|---|---|---|
-| lna_cascode | 182.9 x 194.4 | pass | gate_q: Q_BP of the stage alone at the board side of the pad, with M1's and M2's gate resistance, <= 4.5 | 4.21 (ss_cold) |
-| lna_bias | 79.0 x 64.7 | pass | load2_current_ratio: stage-2 load current per IBIAS, 20.7-27.3 | 22.16 (ss_cold) |
+| lna_cascode | 182.9 x 194.4 | pass | gate_q: Q_BP of the stage alone at the board side of the pad, with M1's and M2's gate resistance, <= 4.5 | 4.24 (ss_cold) |
+| lna_fb | 118.4 x 50.0 | pass | stage2_gain: V(OUT)/V(IN) at 2.44 GHz into the port and the mixer, fed from a model of stage 1's load, >= -9.2 dB | -8.19 dB (tt) |
+| lna_bias | 79.0 x 64.7 | pass | load2_current_ratio: stage-2 load current per IBIAS, 21.6-26.4 | 22.16 (ss_cold) |
 | lna_trimdac | 71.1 x 41.5 | pass | dac_step: least IBIAS step between codes, >= 1.04 uA | 1.93 uA (ss_cold) |
 
-| lna_cascode | lna_bias | lna_trimdac |
-|---|---|---|
-| ![lna_cascode](doc/layout_lna_cascode.png) | ![lna_bias](doc/layout_lna_bias.png) | ![lna_trimdac](doc/layout_lna_trimdac.png) |
+| lna_cascode | lna_fb | lna_bias | lna_trimdac |
+|---|---|---|---|
+| ![lna_cascode](doc/layout_lna_cascode.png) | ![lna_fb](doc/layout_lna_fb.png) | ![lna_bias](doc/layout_lna_bias.png) | ![lna_trimdac](doc/layout_lna_trimdac.png) |
 
 lna_cascode holds M1 (two rows of 60 fingers of 2.5 um, their sources on one LS bus between
 the rows) in a VSSRF guard ring over the substrate-cut marker, M2 above it in a VSS ring of
@@ -108,10 +117,84 @@ bleed that gives RFIN a DC level behind the module's series C
 (`doc/note_rfin_bleed.rst`), and a 48 ohm, 105 fF damping from RFIN to VSSRF that keeps the
 input's real part positive up to 20 GHz (`doc/note_input_stability.rst`). The bleed, the
 damping and M1's ring return on VSSRF rather than VSS, so that the load current's bounce on the
-package's downbonds stays out of the gate loop (`doc/note_package_return.rst`). lna_trimdac holds its 57 units in one common-centroid array
-with a ring of dummies. lna_bias holds the p-channel mirror interdigitated in one row with end
+package's downbonds stays out of the gate loop (`doc/note_package_return.rst`). lna_fb holds Cc
+on its left edge with its bottom plate on IN, the gain device and Rf beside it, the p-channel
+load in its n-well over the drain bus that joins Co's three units, and OUT on Co's bottom plates
+at the right edge (`doc/note_lna_fb_layout.rst`). lna_trimdac holds its 57 units in one
+common-centroid array with a ring of dummies: 24 reference units, 17 base units, the 15 leg
+units and one spare (`doc/note_trim_range.rst`). lna_bias holds the p-channel mirror interdigitated in one row with end
 dummies. The extraction is capacitance only, so wiring resistance is not simulated. The gate poly's
 resistance of M1 and M2 is put in by `kudlna.gate_resistance` (see Gate resistance below).
+
+## The macro
+
+`layout/kudlna_macro.tcl` reads the four blocks' GDS and places them in a macro of 325.38 x
+198.40 um (64,555 um2). lna_cascode is placed on the left with its coil pins on the bottom edge.
+lna_fb, lna_bias (upside down, so that VBP and EN face lna_fb) and lna_trimdac are stacked on
+the right. Two met5 stripes in the channel between the columns carry VSS and VDD. The nets
+between blocks run on met3 risers and met2 stubs beside them, LD reaches lna_fb over
+lna_cascode on met5, and FB is tied to G over lna_fb's top edge. The macro keeps lna_cascode's
+two grounds: VSSRF ties the substrate inside M1's ring, which the substrate-cut marker sets
+apart, and every other substrate tap is on VSS. Magic writes the LEF abstract beside the GDS
+(`lef write -hide`), with each pin's direction and use. The pins, as `python3 -m kudlna.lef build/layout/kudlna_macro.lef`
+reads them from that LEF:
+
+| pin | direction | use | layer | x1, y1 - x2, y2 (um) | edge |
+|---|---|---|---|---|---|
+| VDD | inout | power | met5 | 191.00, 0.00 - 195.00, 36.91 | bottom |
+| VSS | inout | ground | met5 | 185.00, 0.00 - 189.00, 10.41 | bottom |
+| VSSRF | inout | ground | met2 | 36.00, 0.00 - 39.00, 4.69 | bottom |
+| RFIN | input | analog | met3 | 0.00, 10.00 - 1.00, 20.00 | left |
+| RFOUT | output | analog | met3 | 324.38, 10.00 - 325.38, 20.00 | right |
+| LS | inout | analog | met3 | 40.00, 0.00 - 69.09, 10.85 | bottom |
+| LD | inout | analog | met3 | 76.00, 0.00 - 84.00, 25.74 | bottom |
+| IREF | input | analog | met1 | 277.74, 174.22 - 278.06, 198.40 | top |
+| EN | input | signal | met3 | 199.40, 151.16 - 199.80, 198.40 | top |
+| TRIM3 | input | signal | met3 | 200.40, 150.56 - 200.80, 198.40 | top |
+| TRIM2 | input | signal | met3 | 201.40, 149.97 - 201.80, 198.40 | top |
+| TRIM1 | input | signal | met3 | 202.40, 149.37 - 202.80, 198.40 | top |
+| TRIM0 | input | signal | met3 | 203.40, 148.76 - 203.80, 198.40 | top |
+
+![kudlna_macro](doc/layout_kudlna_macro.png)
+
+`signoff/kudlna_macro.toml` judges the macro on its own. Its schematic, `cells/kudlna_macro.sp`,
+holds the four leaves with FB tied to G. drc, lvs, pex and lef pass on the flat macro, and its
+one row, macro_gain_db, is S21 at 2.44 GHz of the extracted macro with the coils, the module
+network and the package, at the code that the production trim picks on the macro itself, with
+M1's and M2's gate resistance (`kudlna.macrobench`). The planted fault macro_vbc_stub draws
+lna_bias's VBC stub at the VB1 pin's height, and lvs catches it.
+
+From one `signoff run signoff/kudlna_macro.toml` on 2026-12-25, on commit 20a1e9f (SIGNOFF PASS),
+on the flat extracted macro:
+
+| corner | trim code | macro_gain_db: S21 at 2.44 GHz (dB) | limit |
+|---|---|---|---|
+| tt | 6 | 13.40 | >= 10 dB |
+| ss_cold | 7 | 13.97 | >= 10 dB |
+| ff_cold | 5 | 13.61 | >= 10 dB |
+
+At tt the flat macro gives 13.40 dB where the leaves, each extracted on its own and joined by
+kudlna_core, give 13.36 dB at the same code.
+
+`signoff/kudlna.toml` still lists the four leaves with their layouts, so that the loop bench can
+open the FB-G tie. The wire loads that kudlna_core puts on the nets between blocks now take the
+values that the macro's extraction adds to its leaves' own (`make wireload`, which runs `signoff
+extract` on the macro and on each leaf and `kudlna.wireload`). Before the macro was drawn they
+were estimates:
+
+| net | estimate before (fF) | macro's extraction (fF), now in kudlna_core |
+|---|---|---|
+| IBIAS | 30 | 30.7 |
+| VB1 | 40 | 30.9 |
+| VBC | 40 | 13.7 |
+| VBP | 40 | 1.5 |
+| LD | 25 | 18.3 |
+| EN | none | 25.0 |
+| G (the FB-G strap) | 15, inside the schematic lna_fb | 0 (-0.1) |
+
+VB1 runs along lna_cascode's top edge and IBIAS over lna_trimdac, EN runs the length of the channel, and
+VBP is a short drop from lna_bias to lna_fb. The extraction is capacitance only. RFIN and RFOUT
+keep their estimates of 20 fF for the wiring to the pad and to the mixer outside the macro.
 
 ## Pins
 
@@ -121,12 +204,14 @@ resistance of M1 and M2 is put in by `kudlna.gate_resistance` (see Gate resistan
 | VSSRF | ground | ground of the input (the pad's ESD, the bleed, the damping and M1's substrate ring), bonded on its own beside LS |
 | RFIN | RF input | DC-blocked on chip and held at 0 V by 20 kohm; to the module network through the pad |
 | RFOUT | RF output | DC-blocked on chip; to the mixer input |
-| IREF | current input | 50 uA into the pin, +-20 %; the pin stays below 0.9 V |
+| IREF | current input | 50 uA into the pin, +-20 %; the pin sits at 0.748 V at most (iref_pin_voltage, ss_cold at IREF x1.2), under the 0.9 V that the reference source is given |
 | EN | digital input | 1 turns the amplifier on; CMOS levels at VDD |
-| TRIM3..TRIM0 | digital inputs | trim code, TRIM3 the MSB; reset code 8; 5.5 mA falls near code 5 at nominal IREF (tt) |
+| TRIM3..TRIM0 | digital inputs | trim code, TRIM3 the MSB; reset code 8; 5.5 mA falls near code 6 at nominal IREF (tt) |
+| LS, LD | coil pins | the degeneration coil from LS to the module ground, and the load coil from LD to VDD, both off the macro |
 
 The RFIN pad in the benches holds the pad's ESD diodes (kit diodes to VDD and VSSRF) beside
-0.12 pF of metal, behind a 1 nH bond wire. The IP has no logic. EN and TRIM are static pins
+0.12 pF of metal, behind a 1 nH bond wire. The pins' places on the macro's edges are in the
+LEF table under The macro. The IP has no logic. EN and TRIM are static pins
 decoded by transistor switches inside lna_trimdac and lna_bias, so the logic parts of the
 specification (the self-checking bench, the Icarus reset test, the OpenROAD flow and the logic
 fault) do not apply.
@@ -150,8 +235,9 @@ through the downbonds.
 
 The return's figure is a nominal one for several downbonds in parallel. `make crossings` runs
 the sp and trimmed benches at every corner and IREF with the return at zero and at twice that
-figure, and `doc/crossings.rst` records the worst S11 over the band after trim as -14.70 dB with
-no return and -10.08 dB with twice the return (ss_hot), on commit 46123ef.
+figure, and `doc/crossings.rst` records the worst S11 over the band after trim as -14.80 dB with
+no return and -10.05 dB with twice the return (ss_hot), against the -10 dB budget, in its fifth
+round (run on 2026-12-25 on the circuits of 20a1e9f).
 
 ## Gate resistance
 
@@ -171,10 +257,11 @@ The same module rewrites the netlist that signoff hands a command bench. The fin
 lna_cascode with a source or drain on LS (M1) or on LD (M2) have their gates moved to a new net
 behind one resistor of that value, and the result is read back before use. The RF benches all
 run as commands through it (sp, noise, rf_tran, gate, trimmed, trim_mm and model in
-`signoff/kudlna.toml`, cascode_alone in `signoff/lna_cascode.toml`, and the touchstone and
-linearity records), so S21, S11, NF, mu, the transient gain, the gate fit and the network, and
+`signoff/kudlna.toml`, cascode_alone in `signoff/lna_cascode.toml`, macro in
+`signoff/kudlna_macro.toml`, where the rewrite finds M1 and M2 in the flat macro, and the
+touchstone and linearity records), so S21, S11, NF, mu, the transient gain, the gate fit and the network, and
 model_gain all hold with it. The start-up, DAC and loop benches, and lna_bias's and
-lna_trimdac's own benches, are plain decks and run without it. M1 was 60 fingers of 5 um until
+lna_trimdac's and lna_fb's own benches, are plain decks and run without it. M1 was 60 fingers of 5 um until
 the gate resistance was counted, 11.5 ohm at typical, which cost 0.43 dB of NF at tt
 (`doc/note_gate_resistance.rst`).
 
@@ -184,9 +271,9 @@ Two commands do everything on a fresh machine with the SKY130 PDK, ngspice, Magi
 KLayout and signoff:
 
 ```
-make            # main job: the Python packages if one is missing, the three layouts, gate
-                # simulations at tt, ss_hot, ff_cold on the extracted lna_cascode, then the
-                # match synthesis into build/match/
+make            # main job: the Python packages if one is missing, the four layouts and the
+                # macro with its LEF, gate simulations at tt, ss_hot, ff_cold on the extracted
+                # blocks, then the match synthesis into build/match/
 make test       # pytest, then signoff run on each configuration in signoff/, then the pending list
 ```
 
@@ -195,7 +282,8 @@ Both install the packages of `pyproject.toml` from PyPI when one of them does no
 copies the synthesised network to `module/match.sp`, which must be done and committed whenever
 lna_cascode changes, since a [[rebuilt]] entry holds the committed file to the built one.
 `make pictures` renders the layout pictures in `doc/` with `$PYTHON_EXE` (a Python with the
-klayout module), and `make crossings` reruns the crossing record of `doc/crossings.rst`.
+klayout module), `make crossings` reruns the crossing record of `doc/crossings.rst`, and `make
+wireload` prints the wiring that the macro adds between blocks beside kudlna_core's loads.
 
 Three more targets run outside CI, each on the extracted netlists at the trimmed code:
 
@@ -205,10 +293,10 @@ Three more targets run outside CI, each on the extracted netlists at the trimmed
 | `make linearity` | input P1dB and IIP3 at 2.44 GHz into `doc/linearity.csv` (committed, with its command and date) |
 | `make datasheet` | `doc/datasheet.md` and its plots, from the last `signoff run signoff/kudlna.toml` and the model's parameters in that run |
 
-`make touchstone` ran on 2026-12-24 on commit 46123ef, with the package at its nominal return
+`make touchstone` ran on 2026-12-25 on commit 20a1e9f, with the package at its nominal return
 and M1's and M2's gate resistance, and wrote the five files, each of 150 points (0.1-19.95 GHz
-at 40 a decade, and 2.36-2.5 GHz in 2.5 MHz steps), with S21 at 2.44 GHz from 13.38 dB
-(ss_hot_low) to 14.55 dB (ss_hot) on the extracted core.
+at 40 a decade, and 2.36-2.5 GHz in 2.5 MHz steps), with S21 at 2.44 GHz from 12.94 dB
+(ss_hot_low) to 14.10 dB (ss_hot) on the extracted core.
 
 ## The model and the production trim
 
@@ -238,19 +326,20 @@ then, every row or part that is not done stands in `signoff/pending`, which `mak
 | fault | slip | caught by |
 |---|---|---|
 | dac_msb_row | the DAC array's last row typed with its leg-2 and leg-3 units swapped | dac_monotonic |
-| stage2_rf_narrow | the stage-2 feedback resistor written at 0.35 um instead of 1.41 um | loop_margin |
+| stage2_rf_narrow | the stage-2 feedback resistor drawn at 0.35 um instead of 1.41 um in lna_fb's script | loop_margin |
 | load_coil_loss | the load coil's series R typed as 185.2 ohm instead of 18.52 ohm (Q 1.2), which the model keeps at Q 12 | model_gain |
 | trimdac_msb_unit | one MSB unit of the DAC array typed as a leg-2 unit | lvs of lna_trimdac |
+| macro_vbc_stub | lna_bias's VBC stub drawn at the VB1 pin's height in the macro's script | lvs of kudlna_macro |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block; `kudlna.sp` is the top (kudlna_core and kudlna) |
-| layout/ | one Magic script a drawn block, run by `make layout` into build/layout/ |
+| cells/ | one hand-written SPICE subcircuit a block; `kudlna.sp` is the top (kudlna_core, kudlna, and kudlna_macro_top for the macro's bench), `kudlna_macro.sp` the macro's schematic |
+| layout/ | one Magic script a drawn block and one for the macro, run by `make layout` into build/layout/ |
 | module/ | the off-chip match network, generated by `kudlna.match` |
-| benches/ | ngspice decks: sp, noise, rf_tran, startup, dac, loop, gate, trim, the model's block runs, P1dB and IIP3, the fixture, and one deck a drawn block; the RF decks run through `kudlna.deck` |
-| kudlna/ | Python: Fano-Chebyshev equations and Norton (fano), module parts, rounding and netlist (match), gate fit (gate), gate poly resistance and the netlist rewrite (gate_resistance), plain decks as command benches (deck), S-parameters and mu (rf), trim search (trim), trimmed bench (trimmed), small-signal model (model) and its bench (modelbench), Touchstone files (touchstone), P1dB and IIP3 (linearity), datasheet (the page in datasheet, with datasheet_inputs, datasheet_tables, datasheet_plots and layout_size), layout pictures (layout_png) |
+| benches/ | ngspice decks: sp, noise, rf_tran, startup, dac, loop, gate, trim, the model's block runs, P1dB and IIP3, the macro's S-parameters, the fixture, and one deck a drawn block; the RF decks run through `kudlna.deck` |
+| kudlna/ | Python: Fano-Chebyshev equations and Norton (fano), module parts, rounding and netlist (match), gate fit (gate), gate poly resistance and the netlist rewrite (gate_resistance), plain decks as command benches (deck), S-parameters and mu (rf), trim search (trim), trimmed bench (trimmed), small-signal model (model) and its bench (modelbench), the macro's bench (macrobench), its wiring between blocks (wireload) and its LEF (lef), Touchstone files (touchstone), P1dB and IIP3 (linearity), datasheet (the page in datasheet, with datasheet_inputs, datasheet_tables, datasheet_plots and layout_size), layout pictures (layout_png) |
 | signoff/ | configurations, locked limits copy, pending list |
 | tests/ | pytest, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | datasheet and its plots, the model, design review table, crossing and linearity records, notes on each design failure, layout pictures |
