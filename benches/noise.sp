@@ -21,6 +21,11 @@ rport rfout vss_chip 50 noisy=0
 noise v(rfout,vss_chip) vsrc lin 15 2.36g 2.5g 1
 setplot noise1
 
+* every noise vector over the band, which kudlna.noise_shares sorts by block
+* at 2.44 GHz. It is written before the lets below, which would join the plot.
+set filetype=ascii
+write noise_2g44.raw
+
 * The source resistor runs at the corner's temperature, since ngspice takes an
 * instance temp as an offset. Its own noise is swapped for that at 290 K.
 let tsource = @rsrc[temp] + 273.15
@@ -34,18 +39,6 @@ print nf_max_db nf_2g44_db
 set wr_vecnames
 set wr_singlescale
 wrdata nf.csv nf_db
-
-* contributions at 2.44 GHz, percent of the output noise power
-* The drawn blocks are renumbered on extraction, so only the source, the pad
-* and the coils are named. The rest is the module network, both stages and
-* the bias.
-let total = onoise_spectrum[8]^2/100
-let pct_source = onoise_rsrc[8]^2/total
-let pct_pad = onoise_r.xpkg.xpad.rbond[8]^2/total
-let pct_ls = onoise_r.xdut.xcore.rls[8]^2/total
-let pct_ld = onoise_r.xdut.xcore.rld[8]^2/total
-let pct_rest = 100-pct_source-pct_pad-pct_ls-pct_ld
-print pct_source pct_pad pct_ls pct_ld pct_rest
 
 * the same figure over 1.5-3.5 GHz for the datasheet, in a plot of its own
 noise v(rfout,vss_chip) vsrc lin 81 1.5g 3.5g 1

@@ -4,7 +4,7 @@ import argparse
 import re
 import sys
 
-from kudlna import rf
+from kudlna import noise_shares, rf
 from kudlna.trimmed import (BENCHES, FAILED_MEASURE, BenchError, bench_inputs, deck_body, header_params,
                             run_ngspice, write_deck)
 
@@ -22,7 +22,14 @@ def run(name):
     failed = FAILED_MEASURE.search(text)
     if failed:
         raise BenchError(f"{deck}: the measure {failed[1] or failed[2]} failed")
-    return folder, [f"{match[1]} = {match[2]}" for match in map(FIGURE.match, text.splitlines()) if match]
+    lines = [f"{match[1]} = {match[2]}" for match in map(FIGURE.match, text.splitlines()) if match]
+    if name == "noise":
+        try:
+            shares = noise_shares.figures(folder / noise_shares.RAW_FILE)
+        except noise_shares.NoiseShareError as error:
+            raise BenchError(str(error)) from None
+        lines += [f"{figure} = {value:.4f}" for figure, value in shares.items()]
+    return folder, lines
 
 
 def main(argv=None):

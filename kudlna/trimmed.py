@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kudlna import gate_resistance, rf, trim
+from kudlna import gate_resistance, noise_shares, rf, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -165,6 +165,10 @@ def rf_decks(folder, header, netlist, code):
     for name, wanted in (("noise", ["nf_max_db", "nf_2g44_db"]), ("rf_tran", ["tran_gain_db", "idd_ma"])):
         deck, text = run_bench(folder / name, name, header, netlist, code)
         values |= figures(text, wanted, deck)
+    try:
+        values |= noise_shares.figures(folder / "noise" / noise_shares.RAW_FILE)
+    except noise_shares.NoiseShareError as error:
+        raise BenchError(str(error)) from None
 
     deck, _ = run_bench(folder / "sp", "sp", header, netlist, code)
     try:

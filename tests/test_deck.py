@@ -1,3 +1,6 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
 from kudlna import deck
@@ -48,3 +51,26 @@ def test_main_fails_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     assert deck.main(["noise"]) == 1
     assert "not set" in capsys.readouterr().err
+
+
+NOISE_OUTPUT = "Circuit: kudlna noise\nnf_max_db = 2.5157\nnf_2g44_db = 2.4642\n"
+NOISE_RAW = Path(__file__).parent / "cases" / "noise_shares.raw"
+
+
+def test_noise_deck_prints_the_shares_after_its_figures(monkeypatch, bench):
+    def fake_ngspice(path):
+        shutil.copy(NOISE_RAW, Path(path).parent / "noise_2g44.raw")
+        return NOISE_OUTPUT
+
+    monkeypatch.setattr(deck, "run_ngspice", fake_ngspice)
+    _, lines = deck.run("noise")
+    assert lines[:2] == ["nf_max_db = 2.5157", "nf_2g44_db = 2.4642"]
+    assert "noise_share_source_pct = 56.0000" in lines
+    assert "noise_share_stage2_gate_pct = 1.5000" in lines
+    assert not any(line.startswith("pct_") for line in lines)
+
+
+def test_noise_deck_without_its_raw_file_fails(monkeypatch, bench, capsys):
+    monkeypatch.setattr(deck, "run_ngspice", lambda path: NOISE_OUTPUT)
+    assert deck.main(["noise"]) == 1
+    assert "noise_2g44.raw: no such file" in capsys.readouterr().err

@@ -1,4 +1,5 @@
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -228,3 +229,30 @@ def test_the_macro_top_has_kudlna_core_coils():
     coils = ["lls", "rls", "lld", "rld"]
     path = trimmed.ROOT / "cells" / "kudlna.sp"
     assert model._values(path, "kudlna_macro_top", coils) == model._values(path, "kudlna_core", coils)
+
+
+def fake_rf_decks(monkeypatch, raw=None):
+    def fake_bench(deck_folder, name, header, netlist, code, params=(), note=""):
+        Path(deck_folder).mkdir(parents=True, exist_ok=True)
+        if name == "noise" and raw:
+            shutil.copy(raw, Path(deck_folder) / "noise_2g44.raw")
+        return Path(deck_folder) / f"{name}.sp", "nf_max_db = 2.5\nnf_2g44_db = 2.4\ntran_gain_db = 14\nidd_ma = 5.5\n"
+
+    monkeypatch.setattr(trimmed, "run_bench", fake_bench)
+    monkeypatch.setattr(trimmed.rf, "read_touchstone", lambda path: None)
+    monkeypatch.setattr(trimmed.rf, "band_figures", lambda network: {"s21_min_db": 14.0})
+    monkeypatch.setattr(trimmed.rf, "mu_min", lambda networks: 1.2)
+
+
+def test_rf_decks_give_the_noise_shares(monkeypatch, tmp_path):
+    fake_rf_decks(monkeypatch, Path(__file__).parent / "cases" / "noise_shares.raw")
+    values = trimmed.rf_decks(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 6)
+    assert values["nf_max_db"] == 2.5
+    assert values["noise_share_source_pct"] == pytest.approx(56.0)
+    assert values["noise_share_rf_pct"] == pytest.approx(1.1)
+
+
+def test_rf_decks_without_the_noise_raw_file_fail(monkeypatch, tmp_path):
+    fake_rf_decks(monkeypatch)
+    with pytest.raises(trimmed.BenchError, match="noise/noise_2g44.raw: no such file"):
+        trimmed.rf_decks(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 6)
