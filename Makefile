@@ -146,7 +146,7 @@ commas = $(subst $(space),$(comma),$(strip $(1)))
 
 $(RECORDS): $(CONFIG) Makefile
 	mkdir -p build/records
-	printf 'include = "$(CONFIG)"\nname = "kudlna_records"\n\n[[bench]]\nname = "touchstone"\ncommand = "python3 -m kudlna.touchstone"\n$(RECORD_CELLS)\n\n[[bench]]\nname = "linearity"\ncommand = "python3 -m kudlna.linearity run --iip3-corners $(call commas,$(IIP3_CORNERS))"\n$(RECORD_CELLS)\nminutes = 120\n' > $@
+	printf 'include = "$(CONFIG)"\nname = "kudlna_records"\n\n[[bench]]\nname = "touchstone"\ncommand = "python3 -m kudlna.touchstone --gates $$gates"\n$(RECORD_CELLS)\n\n[[bench]]\nname = "linearity"\ncommand = "python3 -m kudlna.linearity run --iip3-corners $(call commas,$(IIP3_CORNERS)) --gates $$gates"\n$(RECORD_CELLS)\nminutes = 120\n' > $@
 
 # S-parameters at the trimmed code, one file a corner in build/touchstone
 touchstone: $(RECORDS)

@@ -234,16 +234,17 @@ def _gate_resistance(data, facts):
         "## Gate resistance",
         "",
         "The kit's nfet_01v8 has no gate resistance and the extraction is capacitance only, so "
-        "kudlna.gate_resistance computes the gate poly's resistance of M1 and M2 from the drawn fingers and "
-        "puts it between the gate net and the fingers in the netlist of every RF bench (sp, noise, rf_tran, "
+        "kudlna.gate_resistance computes the gate poly's resistance of M1, M2 and stage 2's gain device from "
+        "the drawn fingers and puts it between the gate net and the fingers in the netlist of every RF bench (sp, noise, rf_tran, "
         "trimmed, model and gate). Each finger is fed from one end, since the kit's generator contacts the "
         "fingers of a short gate at the top and the bottom in turn, so a finger adds Rsh W / 3L and one poly "
         "contact. Rsh and the contact come from the extract section of the kit's Magic technology file at "
         "the corner's resistor setting. The start-up, DAC and loop benches run without it.",
         "",
-        "| corner | poly | M1 (ohm) | M2 (ohm) |",
-        "|---|---|---|---|",
-        *(f"| {corner} | {res} | {m1:.2f} | {m2:.2f} |" for corner, res, m1, m2 in data["gate_resistance"]),
+        "| corner | poly | M1 (ohm) | M2 (ohm) | stage 2 (ohm) |",
+        "|---|---|---|---|---|",
+        *(f"| {corner} | {res} | {m1:.2f} | {m2:.2f} | {stage2:.2f} |"
+          for corner, res, m1, m2, stage2 in data["gate_resistance"]),
         "",
     ]
 
@@ -392,7 +393,7 @@ def _macro(data, facts):
         f"The macro's own run ({macro['run_name']}, verdict SIGNOFF {macro['report']['verdict']}) passes drc, "
         f"lvs, pex and lef on the flat macro, and holds one row, {MACRO_ROW}: S21 at 2.44 GHz of the extracted "
         "macro with the coils, the module network and the package, at the code that the production trim picks "
-        "on the macro itself, with M1's and M2's gate resistance.",
+        "on the macro itself, with the gate resistance of M1, M2 and stage 2's gain device.",
         "",
         "| corner | trim code | S21 at 2.44 GHz (dB) | limit | status |",
         "|---|---|---|---|---|",

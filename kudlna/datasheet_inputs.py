@@ -339,16 +339,20 @@ def read_curves(run, point, reasons):
 
 # ---- model ------------------------------------------------------------------------
 
+GATE_DEVICES = ("m1", "m2", "stage2")
+
+
 def gate_resistances(run, config):
-    """M1's and M2's gate resistance at each corner, as the trimmed bench printed them at nominal IREF."""
+    """M1's, M2's and stage 2's gate resistance at each corner, as the trimmed bench printed them at nominal IREF."""
+    names = [f"{device}_gate_ohm" for device in GATE_DEVICES]
     rows = []
     for corner in config.corners:
         path = curve_files(run, nominal(corner["name"]))["figures"]
         figures = read_figures(path)
-        missing = [name for name in ("m1_gate_ohm", "m2_gate_ohm") if name not in figures]
+        missing = [name for name in names if name not in figures]
         if missing:
             raise DatasheetError(f"{path}: no {' or '.join(missing)}")
-        rows.append((corner["name"], corner.get("res", "typical"), figures["m1_gate_ohm"], figures["m2_gate_ohm"]))
+        rows.append((corner["name"], corner.get("res", "typical"), *(figures[name] for name in names)))
     return rows
 
 

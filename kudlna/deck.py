@@ -4,7 +4,7 @@ import argparse
 import re
 import sys
 
-from kudlna import rf
+from kudlna import gate_resistance, rf
 from kudlna.trimmed import (BENCHES, FAILED_MEASURE, BenchError, bench_inputs, deck_body, header_params,
                             run_ngspice, write_deck)
 
@@ -12,9 +12,9 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?
 POSTS = {"rf": rf.main}
 
 
-def run(name):
+def run(name, sites):
     """The deck run in the bench's folder: the folder, and what the deck printed as NAME = VALUE."""
-    header, netlist, folder = bench_inputs()
+    header, netlist, folder = bench_inputs(sites)
     deck = folder / f"{name}.sp"
     write_deck(deck, f"kudlna {name} with the gate resistance", header, netlist,
                deck_body(BENCHES / f"{name}.sp"), header_params(header))
@@ -29,9 +29,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kudlna.deck")
     parser.add_argument("name", help="the deck benches/NAME.sp")
     parser.add_argument("--post", choices=sorted(POSTS), help="read the deck's files afterwards, as kudlna.rf does")
+    gate_resistance.add_sites_argument(parser)
     args = parser.parse_args(argv)
     try:
-        _, lines = run(args.name)
+        _, lines = run(args.name, args.gates)
     except BenchError as error:
         print(f"kudlna.deck: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kudlna import deck
+from kudlna import deck, gate_resistance
 from kudlna.fano import FIT_BAND_HZ, _check_band, center_frequency
 from kudlna.trimmed import BenchError
 
@@ -176,9 +176,10 @@ def write_csv(path, freq_hz, z_ohm):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kudlna.gate")
     parser.add_argument("bench", help="the deck benches/BENCH.sp, which writes gate_z.txt")
+    gate_resistance.add_sites_argument(parser)
     args = parser.parse_args(argv)
     try:
-        folder, lines = deck.run(args.bench)
+        folder, lines = deck.run(args.bench, args.gates)
     except BenchError as error:
         print(f"kudlna.gate: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 """Gate resistance of a drawn MOSFET, and the netlist rewrite that puts it in front of the gate."""
 
+import argparse
 import os
 import re
 from dataclasses import dataclass
@@ -38,6 +39,15 @@ class Site:
 
 
 @dataclass(frozen=True)
+class Drawing:
+    """A device as its schematic gives it: finger count, finger width and length."""
+
+    fingers: int
+    width_um: float
+    length_um: float
+
+
+@dataclass(frozen=True)
 class Inserted:
     site: Site
     gate_net: str
@@ -48,14 +58,71 @@ class Inserted:
     resistance_ohm: float
 
 
-# M2's 17 ohm (40 fingers of 5 um) moved S21 at 2.44 GHz by 0.07 dB and S11 by
-# 0.4 dB at tt, so the cascode gets its gate resistance too.
-M1 = Site("m1", "lna_cascode", "LS")
-M2 = Site("m2", "lna_cascode", "LD")
-SITES = (M1, M2)
+# The devices whose gate poly goes into the netlists, by the schematic
+# instance that gives their drawing. M2's 17 ohm (40 fingers of 5 um) moved
+# S21 at 2.44 GHz by 0.07 dB and S11 by 0.4 dB at tt, so the cascode is one.
+DEVICES = {
+    "m1": ("lna_cascode", "xm1"),
+    "m2": ("lna_cascode", "xm2"),
+    "stage2": ("lna_fb", "xmn"),
+}
 
-# the same devices in the flat extraction of the assembled macro
-MACRO_SITES = (Site("m1", "kudlna_macro", "LS"), Site("m2", "kudlna_macro", "LD"))
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+
+def parse_sites(text):
+    """Sites from a configuration's list, NAME=CELL:NET with commas between them."""
+    sites = []
+    for item in text.split(","):
+        match = re.fullmatch(r"\s*(\w+)=(\w+):(\w+)\s*", item)
+        if not match:
+            raise GateResistanceError(f"{item.strip()!r} is not NAME=CELL:NET")
+        if match[1] not in DEVICES:
+            raise GateResistanceError(f"no device {match[1]!r}: the devices are {', '.join(DEVICES)}")
+        sites.append(Site(match[1], match[2], match[3]))
+    names = [site.name for site in sites]
+    if len(set(names)) != len(names):
+        raise GateResistanceError(f"a device is named twice in {text!r}")
+    return tuple(sites)
+
+
+def add_sites_argument(parser):
+    parser.add_argument("--gates", required=True, type=_sites_type,
+                        help="the devices whose gate resistance goes in, NAME=CELL:NET with commas "
+                             "(the cell that holds the fingers and a net on their source or drain)")
+
+
+def _sites_type(text):
+    try:
+        return parse_sites(text)
+    except GateResistanceError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def schematic_drawing(name, cells=CELLS):
+    """A device's fingers as its schematic instance gives them (w, l and nf)."""
+    block, instance = DEVICES[name]
+    path = Path(cells) / f"{block}.sp"
+    try:
+        lines = _logical_lines(path.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise GateResistanceError(f"{path}: unreadable ({error})") from None
+    start, end = _subckt_span(lines, block)
+    found = [line for line in lines[start + 1:end] if line.split()[:1] == [instance]]
+    if len(found) != 1:
+        raise GateResistanceError(f"{path}: {len(found)} instances {instance} in {block}")
+    device = _device_fields(found[0])
+    if device is None:
+        raise GateResistanceError(f"{path}: {instance} is not a four-terminal device")
+    params = device[3]
+    count = _number(params, "nf", found[0], default=1)
+    if count < 1 or count != int(count):
+        raise GateResistanceError(f"{path}: nf={params['nf']} in {found[0].strip()!r}")
+    return Drawing(int(count), _number(params, "w", found[0]) / count, _number(params, "l", found[0]))
+
+
+def schematic_drawings(sites, cells=CELLS):
+    return {site.name: schematic_drawing(site.name, cells) for site in sites}
 
 
 def tech_path():
@@ -182,17 +249,21 @@ def _number(params, key, line, default=None):
         raise GateResistanceError(f"{key}={params[key]} is not a plain number in {line.strip()!r}") from None
 
 
-def rewrite(text, poly, sites=SITES, model="sky130_fd_pr__nfet_01v8"):
+MODEL = "sky130_fd_pr__nfet_01v8"
+
+
+def rewrite(text, poly, sites, drawings, model=MODEL):
     """The netlist with each site's finger gates moved behind its gate resistance.
 
     A site's fingers are the MOSFETs of its cell whose source or drain is on
-    its channel net. Their gates must share one net, which stays the cell's
-    and reaches them through one resistor to a new net.
+    its channel net, and they must be the fingers that its schematic draws.
+    Their gates must share one net, which stays the cell's and reaches them
+    through one resistor to a new net.
     """
     lines = _logical_lines(text)
     inserted = []
     for site in sites:
-        lines, found = _rewrite_site(lines, site, poly, model)
+        lines, found = _rewrite_site(lines, site, poly, drawings[site.name], model)
         inserted.append(found)
     return "\n".join(lines) + "\n", inserted
 
@@ -252,15 +323,20 @@ def _fingers(lines, start, end, site, model):
     return fingers, nets
 
 
-def _drawn(fingers, poly):
-    """Finger count, finger width, length, contacted ends and gate resistance of a site's fingers."""
+def _drawn(site, fingers, drawing, poly):
+    """Finger count, finger width, length, contacted ends and gate resistance, held to the schematic's."""
     count = sum(finger[2] for finger in fingers)
     width, length = fingers[0][3], fingers[0][4]
+    if (count, round(width, 4), round(length, 4)) != \
+            (drawing.fingers, round(drawing.width_um, 4), round(drawing.length_um, 4)):
+        raise GateResistanceError(
+            f"{site.name} in {site.cell} has {count} fingers of {width:g} x {length:g} um, "
+            f"its schematic {drawing.fingers} of {drawing.width_um:g} x {drawing.length_um:g} um")
     ends = contacted_ends(count, length)
     return count, width, length, ends, gate_resistance(count, width, length, ends, poly)
 
 
-def _rewrite_site(lines, site, poly, model):
+def _rewrite_site(lines, site, poly, drawing, model):
     start, end = _subckt_span(lines, site.cell)
     fingers, nets = _fingers(lines, start, end, site, model)
 
@@ -271,7 +347,7 @@ def _rewrite_site(lines, site, poly, model):
     if behind.lower() in nets or resistor in names:
         raise GateResistanceError(f"{site.cell} already holds {behind} or {resistor}")
 
-    count, width, length, ends, ohm = _drawn(fingers, poly)
+    count, width, length, ends, ohm = _drawn(site, fingers, drawing, poly)
     ohm = float(f"{ohm:.6g}")
 
     lines = list(lines)
@@ -283,8 +359,8 @@ def _rewrite_site(lines, site, poly, model):
     return lines, Inserted(site, gate, count, width, length, ends, ohm)
 
 
-def check(text, poly, sites=SITES, model="sky130_fd_pr__nfet_01v8"):
-    """A rewritten netlist's gate resistance at each site, read back and compared with the drawing's."""
+def check(text, poly, sites, drawings, model=MODEL):
+    """A rewritten netlist's gate resistance at each site, read back and held to the schematic's drawing."""
     lines = _logical_lines(text)
     found = []
     for site in sites:
@@ -308,7 +384,11 @@ def check(text, poly, sites=SITES, model="sky130_fd_pr__nfet_01v8"):
         except ValueError:
             raise GateResistanceError(f"unreadable resistance in {' '.join(fields)!r}") from None
 
-        count, width, length, ends, drawn = _drawn(fingers, poly)
+        count, width, length, ends, drawn = _drawn(site, fingers, drawings[site.name], poly)
+        outside = _outside(lines, start, end, gate, width, length, model)
+        if outside:
+            raise GateResistanceError(f"{len(outside)} fingers of {site.name}'s size in {site.cell} are still gated "
+                                      f"by {gate}, outside its gate resistance: {', '.join(outside)}")
         if abs(ohm - drawn) > 1e-4 * drawn:
             raise GateResistanceError(f"{site.name}'s gate resistance in {site.cell} is {ohm:.4g} ohm, "
                                       f"the drawing gives {drawn:.4g} ohm")
@@ -316,21 +396,41 @@ def check(text, poly, sites=SITES, model="sky130_fd_pr__nfet_01v8"):
     return found
 
 
-def rewrite_file(source, target, res="typical", sites=SITES):
+def _outside(lines, start, end, gate, width, length, model):
+    """Devices of the model with a finger of this size whose gate is still on the given net."""
+    names = []
+    for line in lines[start + 1:end]:
+        if not line.lstrip().lower().startswith("x"):
+            continue
+        device = _device_fields(line)
+        if device is None or device[2].lower() != model or device[1][1].lower() != gate.lower():
+            continue
+        params = device[3]
+        count = _number(params, "nf", line, default=1)
+        if round(_number(params, "w", line) / count, 4) == round(width, 4) and \
+                round(_number(params, "l", line), 4) == round(length, 4):
+            names.append(device[0])
+    return names
+
+
+def rewrite_file(source, target, sites, res="typical", cells=CELLS):
     """Rewrites source into target and reads the result back before it is used."""
     poly = poly_figures(res=res)
-    text, inserted = rewrite(Path(source).read_text(), poly, sites)
-    check(text, poly, sites)
+    drawings = schematic_drawings(sites, cells)
+    text, inserted = rewrite(Path(source).read_text(), poly, sites, drawings)
+    check(text, poly, sites, drawings)
     Path(target).write_text(text)
     return inserted
 
 
-def bench_netlist(environ=os.environ, sites=SITES):
+def bench_netlist(sites, environ=os.environ, cells=CELLS):
     """The netlist that signoff hands a command bench, rewritten into its run folder.
 
     Returns the new netlist's path and lines of figures (one a site) for the
     bench to print.
     """
+    if not sites:
+        raise GateResistanceError("no device is named for the gate resistance")
     try:
         source, folder = Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"])
         res = environ["SIGNOFF_RES"]
@@ -339,5 +439,5 @@ def bench_netlist(environ=os.environ, sites=SITES):
     if res not in RES_NAMES:
         raise GateResistanceError(f"SIGNOFF_RES is {res!r}, not one of {', '.join(RES_NAMES)}")
     target = folder / f"{source.stem}_gate_resistance{source.suffix}"
-    inserted = rewrite_file(source, target, RES_NAMES[res], sites)
+    inserted = rewrite_file(source, target, sites, RES_NAMES[res], cells)
     return target, [f"{found.site.name}_gate_ohm = {found.resistance_ohm:g}" for found in inserted]

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kudlna import trim
+from kudlna import gate_resistance, trim
 from kudlna.trimmed import BenchError, NgspiceTester, bench_inputs, run_bench
 
 SOURCE_OHM = 50.0
@@ -507,7 +507,7 @@ def read_rows(path):
 def run(args):
     try:
         corner = os.environ["SIGNOFF_CORNER"]
-        header, netlist, folder = bench_inputs()
+        header, netlist, folder = bench_inputs(args.gates)
     except KeyError as missing:
         print(f"kudlna.linearity: {missing.args[0]} is not set (run under signoff)", file=sys.stderr)
         return 1
@@ -564,6 +564,7 @@ def main(argv=None):
 
     bench = commands.add_parser("run", help="measure one corner under signoff")
     bench.add_argument("--iip3-corners", default="tt", help="corners, with commas, that also run the two tones")
+    gate_resistance.add_sites_argument(bench)
 
     record = commands.add_parser("table", help="gather the corners' rows into one record")
     record.add_argument("--runs", required=True, help="the bench's folder of corner runs")

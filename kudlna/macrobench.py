@@ -1,5 +1,6 @@
 """Command bench `macro`: the extracted macro trimmed as in production, then its S-parameters at that code."""
 
+import argparse
 import sys
 
 from kudlna import gate_resistance, rf, trim
@@ -9,9 +10,12 @@ from kudlna.trimmed import BenchError, NgspiceTester, bench_inputs, run_bench
 TOP = "kudlna_macro_top"
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kudlna.macrobench")
+    gate_resistance.add_sites_argument(parser)
+    args = parser.parse_args(argv)
     try:
-        header, netlist, folder = bench_inputs(gate_resistance.MACRO_SITES)
+        header, netlist, folder = bench_inputs(args.gates)
         result = trim.search(NgspiceTester(folder, header, netlist, top=TOP))
         print(result.report(), file=sys.stderr)
         print(f"code = {result.code}")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kudlna import model, rf, trim
+from kudlna import gate_resistance, model, rf, trim
 from kudlna.trimmed import (BENCHES, TRIM_TEMP, TRIM_VDD, BenchError, NgspiceTester, bench_inputs, deck_body,
                             figures, header_params, run_bench, run_ngspice, write_deck)
 
@@ -193,11 +193,12 @@ def reference(folder, header, netlist, code):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kudlna.modelbench")
-    parser.parse_args(argv)
+    gate_resistance.add_sites_argument(parser)
+    args = parser.parse_args(argv)
     try:
         corner = os.environ["SIGNOFF_CORNER"]
         temp_c, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-        header, netlist, folder = bench_inputs()
+        header, netlist, folder = bench_inputs(args.gates)
     except KeyError as missing:
         print(f"kudlna.modelbench: {missing.args[0]} is not set (run under signoff)", file=sys.stderr)
         return 1

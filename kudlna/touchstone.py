@@ -1,12 +1,13 @@
 """Command bench `touchstone`: S-parameters of the module and amplifier at the trimmed code, one file."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kudlna import rf, trim
+from kudlna import gate_resistance, rf, trim
 from kudlna.trimmed import BenchError, NgspiceTester, bench_inputs, run_bench
 
 # the lin band sweep wins where a point of the dec sweep falls on it
@@ -40,9 +41,12 @@ def write(path, frequencies, parameters, comments):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kudlna.touchstone")
+    gate_resistance.add_sites_argument(parser)
+    args = parser.parse_args(argv)
     try:
-        header, netlist, folder = bench_inputs()
+        header, netlist, folder = bench_inputs(args.gates)
     except BenchError as error:
         print(f"kudlna.touchstone: {error}", file=sys.stderr)
         return 1
@@ -62,7 +66,7 @@ def main():
             f"kudlna module input (port 1) to RFOUT (port 2, mixer model beside it), corner {corner}, "
             f"trim code {result.code}, IREF x{os.environ.get('SIGNOFF_IREF_SCALE', '1')}",
             "extracted lna_cascode, lna_bias, lna_trimdac and lna_fb (capacitance only), "
-            "M1's and M2's gate resistance from kudlna.gate_resistance",
+            f"gate resistance of {', '.join(site.name for site in args.gates)} from kudlna.gate_resistance",
             f"benches/sp.sp: band.s2p ({len(band.f)} points, {band.f[0] / 1e9:g}-{band.f[-1] / 1e9:g} GHz) "
             f"and module.s2p ({len(module.f)} points, {module.f[0] / 1e9:g}-{module.f[-1] / 1e9:g} GHz), merged",
         ]

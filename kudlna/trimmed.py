@@ -144,8 +144,8 @@ class NgspiceTester:
         return answers[0]
 
 
-def bench_inputs(sites=gate_resistance.SITES):
-    """Header, netlist and run folder of a command bench, with M1's and M2's gate resistance in the netlist.
+def bench_inputs(sites):
+    """Header, netlist and run folder of a command bench, with the sites' gate resistance in the netlist.
 
     The inserted resistances are printed as figures.
     """
@@ -181,10 +181,11 @@ def rf_decks(folder, header, netlist, code):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kudlna.trimmed")
     parser.add_argument("--trim-only", action="store_true", help="trim and print the trim figures only")
+    gate_resistance.add_sites_argument(parser)
     args = parser.parse_args(argv)
 
     try:
-        header, netlist, folder = bench_inputs()
+        header, netlist, folder = bench_inputs(args.gates)
         result = trim.search(NgspiceTester(folder, header, netlist))
         print(result.report(), file=sys.stderr)
         print(f"code = {result.code}")

@@ -263,16 +263,18 @@ def write_trimmed_log(run, corner, text):
 def test_gate_resistances_read_each_corner(tmp_path, config):
     names = [corner["name"] for corner in config.corners]
     for index, name in enumerate(names):
-        write_trimmed_log(tmp_path, name, f"m1_gate_ohm = {3 + index}\nm2_gate_ohm = {17 + index}\ncode = 7\n")
+        write_trimmed_log(tmp_path, name, f"m1_gate_ohm = {3 + index}\nm2_gate_ohm = {17 + index}\n"
+                                          f"stage2_gate_ohm = {9 + index}\ncode = 7\n")
     rows = inputs.gate_resistances(tmp_path, config)
     assert [row[0] for row in rows] == names
-    assert rows[0][2:] == (3.0, 17.0)
+    assert rows[0][2:] == (3.0, 17.0, 9.0)
+    assert rows[1][2:] == (4.0, 18.0, 10.0)
 
 
 def test_gate_resistances_missing_a_figure_fail(tmp_path, config):
     for corner in config.corners:
-        write_trimmed_log(tmp_path, corner["name"], "m1_gate_ohm = 3.5\ncode = 7\n")
-    with pytest.raises(DatasheetError, match="m2_gate_ohm"):
+        write_trimmed_log(tmp_path, corner["name"], "m1_gate_ohm = 3.5\nm2_gate_ohm = 17.2\ncode = 7\n")
+    with pytest.raises(DatasheetError, match="stage2_gate_ohm"):
         inputs.gate_resistances(tmp_path, config)
 
 

@@ -1,6 +1,8 @@
 import pytest
 
-from kudlna import deck
+from kudlna import deck, gate_resistance
+
+SITES = gate_resistance.parse_sites("m1=lna_cascode:LS")
 
 NGSPICE_OUTPUT = """Circuit: kudlna sp
 Total analysis time (seconds) = 0.25
@@ -14,13 +16,13 @@ No. of Data Rows : 71
 @pytest.fixture
 def bench(monkeypatch, tmp_path):
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
-    monkeypatch.setattr(deck, "bench_inputs", lambda: (tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path))
+    monkeypatch.setattr(deck, "bench_inputs", lambda sites: (tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path))
     return tmp_path
 
 
 def test_run_writes_the_deck_on_the_rewritten_netlist_and_passes_its_figures(monkeypatch, bench):
     monkeypatch.setattr(deck, "run_ngspice", lambda path: NGSPICE_OUTPUT)
-    folder, lines = deck.run("sp")
+    folder, lines = deck.run("sp", SITES)
     assert folder == bench
     assert lines == ["s21_stage1_db = 2.314e+01", "mq_vgs_v = 1.62e+00", "idd_avg = -5.51e-03"]
     text = (bench / "sp.sp").read_text()
@@ -31,14 +33,14 @@ def test_run_writes_the_deck_on_the_rewritten_netlist_and_passes_its_figures(mon
 def test_run_fails_on_a_failed_measure(monkeypatch, bench):
     monkeypatch.setattr(deck, "run_ngspice", lambda path: NGSPICE_OUTPUT + "meas tran a_in integ vin failed!\n")
     with pytest.raises(deck.BenchError, match="a_in failed"):
-        deck.run("rf_tran")
+        deck.run("rf_tran", SITES)
 
 
 def test_main_runs_the_post_after_the_deck(monkeypatch, bench, capsys):
     monkeypatch.setattr(deck, "run_ngspice", lambda path: NGSPICE_OUTPUT)
     calls = []
     monkeypatch.setitem(deck.POSTS, "rf", lambda argv: calls.append(argv) or 0)
-    assert deck.main(["sp", "--post", "rf"]) == 0
+    assert deck.main(["sp", "--post", "rf", "--gates", "m1=lna_cascode:LS"]) == 0
     assert calls == [[]]
     assert "mq_vgs_v = 1.62e+00" in capsys.readouterr().out
 
@@ -46,5 +48,5 @@ def test_main_runs_the_post_after_the_deck(monkeypatch, bench, capsys):
 def test_main_fails_outside_signoff(monkeypatch, capsys):
     for name in ("HEADER", "NETLIST", "DIR", "RES"):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
-    assert deck.main(["noise"]) == 1
+    assert deck.main(["noise", "--gates", "m1=lna_cascode:LS"]) == 1
     assert "not set" in capsys.readouterr().err

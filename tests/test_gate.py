@@ -80,7 +80,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_main_without_signoff_dir_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert gate.main(["gate"]) == 1
+    assert gate.main(["gate", "--gates", "m1=lna_cascode:LS"]) == 1
 
 
 def test_bench_without_the_netlist_fails(monkeypatch, tmp_path):
@@ -88,7 +88,7 @@ def test_bench_without_the_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_RES", "typ")
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert gate.main(["gate"]) == 1
+    assert gate.main(["gate", "--gates", "m1=lna_cascode:LS"]) == 1
 
 
 def test_fit_recovers_a_series_rlc():

@@ -1,12 +1,26 @@
-import os
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from kudlna import gate_resistance as gr
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 KIT = gr.PolyFigures(sheet_ohm=48.2, contact_ohm=152.0)
+
+M1, M2 = gr.parse_sites("m1=lna_cascode:LS,m2=lna_cascode:LD")
+CASCODE = (M1, M2)
+# the fingers that the hand-written cases hold, in place of the schematics'
+DRAWINGS = {"m1": gr.Drawing(4, 2.5, 0.15), "m2": gr.Drawing(2, 5.0, 0.15), "stage2": gr.Drawing(4, 1.25, 0.15)}
+MACRO_DRAWINGS = {"m1": gr.Drawing(2, 2.5, 0.15), "m2": gr.Drawing(2, 5.0, 0.15), "stage2": gr.Drawing(2, 1.25, 0.15)}
+SCHEMATIC_FORM = {"m1": gr.Drawing(120, 2.5, 0.15), "m2": gr.Drawing(40, 5.0, 0.15)}
+
+
+def config_sites(name):
+    """The gates that a configuration in signoff/ names for its command benches."""
+    with open(ROOT / "signoff" / f"{name}.toml", "rb") as file:
+        return gr.parse_sites(tomllib.load(file)["vars"]["gates"])
 
 
 # gate resistance from the drawing
@@ -57,7 +71,7 @@ def test_refuses_impossible_geometry(fingers, width, length, ends):
 
 # the kit's figures
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the kit")
+# Without PDK_ROOT poly_figures raises, naming PDK_ROOT, so the test fails.
 @pytest.mark.parametrize("res, sheet, contact", [("typical", 48.2, 152.0), ("high", 55.8, 252.0), ("low", 42.2, 52.0)])
 def test_reads_the_kit_technology_file(res, sheet, contact):
     assert gr.poly_figures(res=res) == gr.PolyFigures(sheet, contact)
@@ -109,7 +123,7 @@ def mosfet_lines(text, cell):
 
 def test_rewrite_moves_every_m1_finger_behind_the_resistance():
     text = (CASES / "gate_extracted.spice").read_text()
-    rewritten, inserted = gr.rewrite(text, KIT, sites=(gr.M1,))
+    rewritten, inserted = gr.rewrite(text, KIT, (M1,), DRAWINGS)
 
     (m1,) = inserted
     assert (m1.fingers, m1.width_um, m1.length_um, m1.ends, m1.gate_net) == (4, 2.5, 0.15, 1, "g1")
@@ -128,7 +142,7 @@ def test_rewrite_moves_every_m1_finger_behind_the_resistance():
 
 def test_rewrite_reads_the_schematic_form():
     text = (CASES / "gate_schematic.spice").read_text()
-    rewritten, (m1, m2) = gr.rewrite(text, KIT)
+    rewritten, (m1, m2) = gr.rewrite(text, KIT, CASCODE, SCHEMATIC_FORM)
     assert (m1.fingers, m1.width_um) == (120, 2.5)
     assert m1.resistance_ohm == pytest.approx(3.498, abs=0.002)
     assert (m2.fingers, m2.width_um) == (40, 5.0)
@@ -139,41 +153,41 @@ def test_rewrite_reads_the_schematic_form():
 
 def test_rewrite_takes_m2_by_its_drain():
     text = (CASES / "gate_extracted.spice").read_text()
-    rewritten, (m1, m2) = gr.rewrite(text, KIT)
+    rewritten, (m1, m2) = gr.rewrite(text, KIT, CASCODE, DRAWINGS)
     assert (m2.gate_net, m2.fingers, m2.width_um) == ("VBC", 2, 5.0)
     assert "X8 deq VBC VSS VSS" in rewritten
 
 
 def test_check_reads_back_what_the_rewrite_inserted():
     text = (CASES / "gate_extracted.spice").read_text()
-    rewritten, inserted = gr.rewrite(text, KIT)
-    assert gr.check(rewritten, KIT) == inserted
+    rewritten, inserted = gr.rewrite(text, KIT, CASCODE, DRAWINGS)
+    assert gr.check(rewritten, KIT, CASCODE, DRAWINGS) == inserted
 
 
 def test_check_fails_where_the_resistance_was_dropped():
     text = (CASES / "gate_extracted.spice").read_text()
     with pytest.raises(gr.GateResistanceError, match="missing"):
-        gr.check(text, KIT)
+        gr.check(text, KIT, CASCODE, DRAWINGS)
 
-    rewritten, _ = gr.rewrite(text, KIT)
+    rewritten, _ = gr.rewrite(text, KIT, CASCODE, DRAWINGS)
     for resistor in ("rm1_poly", "rm2_poly"):
         dropped = "\n".join(line for line in rewritten.splitlines() if not line.startswith(resistor))
         with pytest.raises(gr.GateResistanceError, match="missing"):
-            gr.check(dropped, KIT)
+            gr.check(dropped, KIT, CASCODE, DRAWINGS)
 
 
 def test_check_fails_where_a_finger_kept_the_old_gate():
-    rewritten, _ = gr.rewrite((CASES / "gate_extracted.spice").read_text(), KIT)
+    rewritten, _ = gr.rewrite((CASES / "gate_extracted.spice").read_text(), KIT, CASCODE, DRAWINGS)
     one_back = rewritten.replace("X2 cas g1_m1_poly LS", "X2 cas g1 LS")
     with pytest.raises(gr.GateResistanceError, match="gates on"):
-        gr.check(one_back, KIT)
+        gr.check(one_back, KIT, CASCODE, DRAWINGS)
 
 
 def test_check_fails_where_the_value_is_not_the_drawing():
-    rewritten, (m1, _) = gr.rewrite((CASES / "gate_extracted.spice").read_text(), KIT)
+    rewritten, (m1, _) = gr.rewrite((CASES / "gate_extracted.spice").read_text(), KIT, CASCODE, DRAWINGS)
     halved = rewritten.replace(f"{m1.resistance_ohm:.6g}", f"{m1.resistance_ohm / 2:.6g}")
     with pytest.raises(gr.GateResistanceError, match="the drawing gives"):
-        gr.check(halved, KIT)
+        gr.check(halved, KIT, CASCODE, DRAWINGS)
 
 
 GARBLED = {
@@ -195,15 +209,25 @@ def test_rewrite_fails_on_a_garbled_netlist(name):
     text = GARBLED[name]((CASES / "gate_extracted.spice").read_text())
     assert text != (CASES / "gate_extracted.spice").read_text()
     with pytest.raises(gr.GateResistanceError):
-        gr.rewrite(text, KIT)
+        gr.rewrite(text, KIT, CASCODE, DRAWINGS)
+
+
+SCHEMATIC = """* the case's devices as a schematic writes them
+.subckt lna_cascode RFIN VB1 VBC LS LD VDD VSS VSSRF
+xm1 CAS G1 LS VSSRF sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4
++ ad=1.5 as=1.5 pd=10 ps=10
+xm2 LD VBC CAS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.5 as=1.5 pd=10 ps=10
+.ends lna_cascode
+"""
 
 
 def test_bench_netlist_writes_into_the_run_folder(tmp_path, monkeypatch):
     monkeypatch.setattr(gr, "poly_figures", lambda path=None, res="typical": KIT if res == "typical" else None)
     source = tmp_path / "cells.spice"
     source.write_text((CASES / "gate_extracted.spice").read_text())
+    (tmp_path / "lna_cascode.sp").write_text(SCHEMATIC)
     environ = {"SIGNOFF_NETLIST": str(source), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_RES": "typ"}
-    target, lines = gr.bench_netlist(environ)
+    target, lines = gr.bench_netlist(CASCODE, environ, cells=tmp_path)
     assert target == tmp_path / "cells_gate_resistance.spice"
     assert "rm1_poly g1 g1_m1_poly" in target.read_text()
     assert "rm2_poly VBC VBC_m2_poly" in target.read_text()
@@ -212,22 +236,139 @@ def test_bench_netlist_writes_into_the_run_folder(tmp_path, monkeypatch):
     assert float(figures["m2_gate_ohm"]) == pytest.approx(gr.gate_resistance(2, 5.0, 0.15, 1, KIT), rel=1e-5)
 
 
+def test_bench_netlist_fails_where_the_schematic_draws_other_fingers(tmp_path, monkeypatch):
+    monkeypatch.setattr(gr, "poly_figures", lambda path=None, res="typical": KIT)
+    source = tmp_path / "cells.spice"
+    source.write_text((CASES / "gate_extracted.spice").read_text())
+    (tmp_path / "lna_cascode.sp").write_text(SCHEMATIC.replace("w=10 l=0.15 nf=4", "w=12.5 l=0.15 nf=5"))
+    environ = {"SIGNOFF_NETLIST": str(source), "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_RES": "typ"}
+    with pytest.raises(gr.GateResistanceError, match="has 4 fingers of 2.5 x 0.15 um, its schematic 5 of 2.5"):
+        gr.bench_netlist(CASCODE, environ, cells=tmp_path)
+    assert not (tmp_path / "cells_gate_resistance.spice").exists()
+
+
 @pytest.mark.parametrize("environ", [{"SIGNOFF_DIR": "x", "SIGNOFF_RES": "typ"},
                                      {"SIGNOFF_NETLIST": "x", "SIGNOFF_DIR": "x"},
                                      {"SIGNOFF_NETLIST": "x", "SIGNOFF_DIR": "x", "SIGNOFF_RES": "nokit"}])
 def test_bench_netlist_refuses_a_missing_setting(environ):
     with pytest.raises(gr.GateResistanceError):
-        gr.bench_netlist(environ)
+        gr.bench_netlist(CASCODE, environ)
 
 
-def test_rewrite_finds_m1_and_m2_in_the_flat_macro():
+def test_bench_netlist_refuses_no_site():
+    with pytest.raises(gr.GateResistanceError, match="no device"):
+        gr.bench_netlist((), {"SIGNOFF_NETLIST": "x", "SIGNOFF_DIR": "x", "SIGNOFF_RES": "typ"})
+
+
+# the sites each configuration names
+
+def test_kudlna_finds_all_three_devices_in_its_netlist():
+    sites = config_sites("kudlna")
+    assert [site.name for site in sites] == ["m1", "m2", "stage2"]
+    text = (CASES / "gate_kudlna.spice").read_text()
+    rewritten, (m1, m2, stage2) = gr.rewrite(text, KIT, sites, DRAWINGS)
+    assert (m1.fingers, m2.fingers, stage2.fingers) == (4, 2, 4)
+    assert (stage2.gate_net, stage2.width_um, stage2.ends) == ("G", 1.25, 1)
+    assert stage2.resistance_ohm == pytest.approx((48.2 * 1.25 / 0.15 / 3 + 152) / 4, rel=1e-5)
+    devices = mosfet_lines(rewritten, "lna_fb")
+    assert [fields[2] for fields in devices] == ["G_stage2_poly"] * 4
+    assert f"rstage2_poly G G_stage2_poly {stage2.resistance_ohm:.6g}" in rewritten
+    assert "X6 G IN sky130_fd_pr__cap_mim_m3_1" in rewritten
+    assert gr.check(rewritten, KIT, sites, DRAWINGS) == [m1, m2, stage2]
+
+
+def test_cascode_alone_finds_m1_and_m2_only():
+    sites = config_sites("lna_cascode")
+    assert [site.name for site in sites] == ["m1", "m2"]
+    text = (CASES / "gate_extracted.spice").read_text()
+    cascode_alone = text[:text.index("* another cell")]
+    rewritten, inserted = gr.rewrite(cascode_alone, KIT, sites, DRAWINGS)
+    assert gr.check(rewritten, KIT, sites, DRAWINGS) == inserted
+
+
+def test_kudlna_sites_fail_on_a_netlist_without_stage_2():
+    text = (CASES / "gate_extracted.spice").read_text()
+    cascode_alone = text[:text.index("* another cell")]
+    with pytest.raises(gr.GateResistanceError, match="0 definitions of subcircuit lna_fb"):
+        gr.rewrite(cascode_alone, KIT, config_sites("kudlna"), DRAWINGS)
+
+
+def test_macro_finds_all_three_devices_in_the_flat_extraction():
+    sites = config_sites("kudlna_macro")
+    assert [(site.name, site.cell) for site in sites] == \
+        [("m1", "kudlna_macro"), ("m2", "kudlna_macro"), ("stage2", "kudlna_macro")]
     text = (CASES / "gate_macro.spice").read_text()
-    rewritten, inserted = gr.rewrite(text, KIT, sites=gr.MACRO_SITES)
+    rewritten, inserted = gr.rewrite(text, KIT, sites, MACRO_DRAWINGS)
 
-    m1, m2 = inserted
-    assert (m1.fingers, m1.gate_net, m2.fingers, m2.gate_net) == (2, "xcas_g1", 2, "vbc")
+    m1, m2, stage2 = inserted
+    assert (m1.fingers, m1.gate_net, m2.fingers, m2.gate_net, stage2.fingers, stage2.gate_net) == \
+        (2, "xcas_g1", 2, "vbc", 2, "g")
     assert m1.resistance_ohm == pytest.approx(419.8 / 2, abs=0.05)
     devices = mosfet_lines(rewritten, "kudlna_macro")
-    assert {fields[2] for fields in devices} == {"xcas_g1_m1_poly", "vbc_m2_poly", "g"}
-    assert [found.resistance_ohm for found in gr.check(rewritten, KIT, gr.MACRO_SITES)] == \
-        [m1.resistance_ohm, m2.resistance_ohm]
+    assert {fields[2] for fields in devices} == {"xcas_g1_m1_poly", "vbc_m2_poly", "g_stage2_poly"}
+    assert "X5 g LD sky130_fd_pr__cap_mim_m3_1" in rewritten
+    assert gr.check(rewritten, KIT, sites, MACRO_DRAWINGS) == inserted
+
+
+def test_a_missing_finger_fails_the_rewrite():
+    text = (CASES / "gate_kudlna.spice").read_text()
+    one_short = "\n".join(line for line in text.splitlines() if not line.startswith("X2 VSS G d VSS"))
+    with pytest.raises(gr.GateResistanceError, match="stage2 in lna_fb has 3 fingers .* its schematic 4"):
+        gr.rewrite(one_short, KIT, config_sites("kudlna"), DRAWINGS)
+
+
+def test_a_finger_missed_by_its_channel_net_fails_the_read_back():
+    sites = config_sites("kudlna")
+    rewritten, _ = gr.rewrite((CASES / "gate_kudlna.spice").read_text(), KIT, sites, DRAWINGS)
+    # a fifth finger on a drain net of another name, still on the old gate
+    stray = rewritten.replace("X4 FB d VSS", "X9 d_2 G VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15\nX4 FB d VSS")
+    with pytest.raises(gr.GateResistanceError, match="still gated by G, outside its gate resistance: X9"):
+        gr.check(stray, KIT, sites, DRAWINGS)
+
+
+def test_a_device_of_another_size_on_the_old_gate_is_not_a_finger():
+    # Mq shares the cascode's gate VBC at 2.5 um fingers, and stays on it
+    rewritten, _ = gr.rewrite((CASES / "gate_extracted.spice").read_text(), KIT, CASCODE, DRAWINGS)
+    assert "X8 deq VBC VSS VSS" in rewritten
+    assert [found.site.name for found in gr.check(rewritten, KIT, CASCODE, DRAWINGS)] == ["m1", "m2"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("m1=lna_cascode", "not NAME=CELL:NET"),
+    ("m1=lna_cascode:LS,,m2=lna_cascode:LD", "not NAME=CELL:NET"),
+    ("m3=lna_cascode:LS", "no device 'm3'"),
+    ("m1=lna_cascode:LS,m1=kudlna_macro:LS", "named twice"),
+    ("", "not NAME=CELL:NET"),
+])
+def test_parse_sites_refuses_a_garbled_list(text, message):
+    with pytest.raises(gr.GateResistanceError, match=message):
+        gr.parse_sites(text)
+
+
+def test_every_configuration_with_command_benches_names_its_gates():
+    for name in ("kudlna", "lna_cascode", "kudlna_macro"):
+        text = (ROOT / "signoff" / f"{name}.toml").read_text()
+        commands = [line for line in text.splitlines() if line.startswith("command = ")]
+        assert commands and all("--gates $gates" in line for line in commands), name
+
+
+# the drawing from the schematics in cells/
+
+def test_schematic_drawings_of_the_cells():
+    drawings = gr.schematic_drawings(config_sites("kudlna"))
+    assert drawings == {"m1": gr.Drawing(120, 2.5, 0.15), "m2": gr.Drawing(40, 5.0, 0.15),
+                        "stage2": gr.Drawing(8, 5.0, 0.15)}
+
+
+@pytest.mark.parametrize("schematic, message", [
+    (None, "unreadable"),
+    (SCHEMATIC.replace("xm1 ", "xm9 "), "0 instances xm1"),
+    (SCHEMATIC + SCHEMATIC, "2 definitions"),
+    (SCHEMATIC.replace("nf=4", "nf=2.5"), "nf=2.5"),
+    (SCHEMATIC.replace(" w=10 l=0.15 nf=4", " l=0.15 nf=4"), "no w="),
+])
+def test_schematic_drawing_fails_on_a_garbled_schematic(tmp_path, schematic, message):
+    if schematic is not None:
+        (tmp_path / "lna_cascode.sp").write_text(schematic)
+    with pytest.raises(gr.GateResistanceError, match=message):
+        gr.schematic_drawing("m1", tmp_path)

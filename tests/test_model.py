@@ -398,4 +398,4 @@ def test_missing_drive_file_fails(tmp_path):
 def test_bench_outside_signoff_fails(monkeypatch):
     for name in ("HEADER", "NETLIST", "DIR", "CORNER", "TEMP", "VDD"):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
-    assert modelbench.main([]) == 1
+    assert modelbench.main(["--gates", "m1=lna_cascode:LS"]) == 1

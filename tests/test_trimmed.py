@@ -43,6 +43,7 @@ def test_figures_refuse_missing_or_failed(text, message):
         trimmed.figures(text, ["nf_max_db", "idd_ma"], "log")
 
 
+GATES = ["--gates", "m1=lna_cascode:LS,m2=lna_cascode:LD"]
 CURRENTS = {code: 4.3 + 0.2 * code for code in range(16)}
 
 
@@ -162,7 +163,7 @@ def test_main_prints_the_number_of_measurements(monkeypatch, tmp_path, capsys, t
     monkeypatch.setattr(trimmed, "rf_decks", lambda folder, header, netlist, code: {"nf_max_db": 2.0 + code})
     monkeypatch.setattr(trimmed.gate_resistance, "bench_netlist", lambda sites: (tester.netlist, ["m1_gate_ohm = 3.5"]))
 
-    assert trimmed.main(["--trim-only"] if trim_only else []) == 0
+    assert trimmed.main((["--trim-only"] if trim_only else []) + GATES) == 0
     printed = capsys.readouterr().out.split("\n")
     assert "m1_gate_ohm = 3.5" in printed
     assert "code = 6" in printed
@@ -181,7 +182,7 @@ def test_main_fails_on_a_failed_code(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tester.netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(trimmed.gate_resistance, "bench_netlist", lambda sites: (tester.netlist, []))
-    assert trimmed.main(["--trim-only"]) == 1
+    assert trimmed.main(["--trim-only"] + GATES) == 1
     assert "code =" not in capsys.readouterr().out
 
 
@@ -191,14 +192,14 @@ def test_main_without_the_resistor_corner_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_RES", raising=False)
-    assert trimmed.main(["--trim-only"]) == 1
+    assert trimmed.main(["--trim-only"] + GATES) == 1
     assert "SIGNOFF_RES is not set" in capsys.readouterr().err
 
 
 def test_main_outside_signoff_fails(monkeypatch):
     for name in ("HEADER", "NETLIST", "DIR"):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
-    assert trimmed.main([]) == 1
+    assert trimmed.main(GATES) == 1
 
 
 def test_deck_body_puts_the_top_in_place_of_kudlna(tmp_path):
