@@ -9,8 +9,8 @@ from pathlib import Path
 from kudlna.datasheet_inputs import (
     LINEARITY_LOADS, TARGET_MA, TYPICAL_CORNER, DatasheetError, Row, curve_files, gate_resistances, load_model,
     model_at_centre, model_call, model_corners, model_parameters_path, model_temperature, model_trim,
-    nominal, package_conditions, read_config, read_curves, read_figures, read_linearity, read_pending, read_report,
-    read_sizes, read_toml, read_values, run_identity, typical_point, worst_points,
+    noise_share_columns, nominal, package_conditions, read_config, read_curves, read_figures, read_linearity,
+    read_pending, read_report, read_sizes, read_toml, read_values, run_identity, typical_point, worst_points,
 )
 from kudlna.datasheet_plots import PLOTS, plot_nf, plot_sparams, plot_temperature, plot_trim
 from kudlna.datasheet_tables import (
@@ -18,6 +18,7 @@ from kudlna.datasheet_tables import (
     transistor_source,
 )
 from kudlna.lef import LefError, pin_table, read_lef
+from kudlna.noise_shares import BUCKETS
 
 CONFIG = "signoff/kudlna.toml"
 PENDING = "signoff/pending"
@@ -320,6 +321,26 @@ def _curves(data, facts):
     ]
 
 
+def _noise_shares(data, facts):
+    columns = data["noise_shares"]
+    heads = [point.label() + (" (greatest NF)" if greatest else "") for point, greatest, _ in columns]
+    return [
+        "## Noise by block",
+        "",
+        f"Shares of the output noise power at 2.44 GHz, from the trimmed bench's noise deck on the "
+        f"{facts.transistors}, at tt with IREF x1.0 and at the point of greatest NF. kudlna.noise_shares gives "
+        "each device's total noise to one block by its place in the netlist, and the blocks add up to the "
+        "output noise. Unlike the NF, the shares take the 50 ohm source at the corner's temperature. The gate "
+        f"poly rows are the resistors of the gate resistance section above. {facts.caption_run}",
+        "",
+        "| block | " + " | ".join(f"{head} (%)" for head in heads) + " |",
+        "|---|" + "---|" * len(columns),
+        *(f"| {bucket.label} | " + " | ".join(f"{shares[index]:.2f}" for _, _, shares in columns) + " |"
+          for index, bucket in enumerate(BUCKETS)),
+        "",
+    ]
+
+
 def _linearity(data, facts):
     meta, linearity = data["linearity"]
     commit = f" (commit {meta['commit']})" if meta.get("commit") else ""
@@ -436,8 +457,8 @@ def _run(data, facts):
     return lines
 
 
-SECTIONS = (_heading, _pins, _conditions, _package, _gate_resistance, _electrical, _curves, _linearity, _layout, _macro,
-            _touchstone, _run)
+SECTIONS = (_heading, _pins, _conditions, _package, _gate_resistance, _electrical, _curves, _noise_shares, _linearity,
+            _layout, _macro, _touchstone, _run)
 
 
 def render(data):
@@ -585,6 +606,7 @@ def generate(args):
         "pending": pending,
         "package": package_conditions(model),
         "gate_resistance": gate_resistances(run, config),
+        "noise_shares": noise_share_columns(run, config),
         "macro": read_macro(Path(args.block_runs) / MACRO, args.macro_lef, args.macro_config),
         "macro_lef": args.macro_lef,
     }

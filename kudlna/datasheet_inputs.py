@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kudlna import rf
+from kudlna import noise_shares, rf
 
 TYPICAL_CORNER = "tt"
 TYPICAL_IREF = 1.0
@@ -354,6 +354,24 @@ def gate_resistances(run, config):
             raise DatasheetError(f"{path}: no {' or '.join(missing)}")
         rows.append((corner["name"], corner.get("res", "typical"), *(figures[name] for name in names)))
     return rows
+
+
+def noise_share_columns(run, config):
+    """Noise shares by block at tt with IREF x1.0 and at the point of greatest NF, as the trimmed bench printed them."""
+    greatest = next(point for point, reasons in worst_points(config).items() if "greatest NF" in reasons)
+    names = [noise_shares.figure_name(bucket.name) for bucket in noise_shares.BUCKETS]
+    columns = []
+    for point in dict.fromkeys([typical_point(), greatest]):
+        path = curve_files(run, point)["figures"]
+        figures = read_figures(path)
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise DatasheetError(f"{path}: no {', '.join(missing)}")
+        shares = [figures[name] for name in names]
+        if abs(sum(shares) - 100) > noise_shares.SUM_TOLERANCE_PCT:
+            raise DatasheetError(f"{path}: the noise shares sum to {sum(shares):.2f}%")
+        columns.append((point, point == greatest, shares))
+    return columns
 
 
 def package_conditions(model, root=Path(".")):

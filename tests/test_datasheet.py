@@ -2,6 +2,7 @@ import json
 import shutil
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -315,3 +316,55 @@ def test_macro_without_its_row_fails(tmp_path):
     config.write_text('kind = "analog"\n')
     with pytest.raises(DatasheetError, match="no row macro_gain_db"):
         datasheet.read_macro(macro_run(tmp_path), CASES / "macro.lef", config)
+
+
+TRIMMED_LOG = (CASES / "datasheet_trimmed.log").read_text()
+TYPICAL = Point.parse("tt iref_scale=1.0")
+GREATEST_NF = Point.parse("ss_hot iref_scale=0.8")
+
+
+def write_command_log(run, point, text):
+    folder = run / "spec" / "trimmed" / point.folder()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_noise_shares_at_tt_and_at_the_greatest_nf(tmp_path, config):
+    write_command_log(tmp_path, TYPICAL, TRIMMED_LOG)
+    # 5.2148 points moved from the source to stage 2 at the worst point
+    worst = TRIMMED_LOG.replace("noise_share_source_pct = 55.2148", "noise_share_source_pct = 50.0000")
+    worst = worst.replace("noise_share_stage2_pct = 9.5139", "noise_share_stage2_pct = 14.7287")
+    write_command_log(tmp_path, GREATEST_NF, worst)
+
+    columns = inputs.noise_share_columns(tmp_path, config)
+    assert [(point, greatest) for point, greatest, _ in columns] == [(TYPICAL, False), (GREATEST_NF, True)]
+    facts = SimpleNamespace(transistors="extracted layout", caption_run="Signoff run of 2026-12-25 on commit 86df83e.")
+    lines = datasheet._noise_shares({"noise_shares": columns}, facts)
+    assert "| block | tt, IREF x1.0 (%) | ss_hot, IREF x0.8 (greatest NF) (%) |" in lines
+    rows = [line for line in lines if line.startswith("| ") and not line.startswith("| block")]
+    assert len(rows) == 16
+    assert rows[0] == "| 50 ohm source | 55.21 | 50.00 |"
+    assert "| stage 2, MOSFETs | 9.51 | 14.73 |" in rows
+    assert "| stage 2's gate poly | 2.60 | 2.60 |" in rows
+    assert "| M1's gate poly | 1.94 | 1.94 |" in rows
+
+
+def test_noise_shares_at_one_point_when_tt_is_the_greatest_nf(tmp_path, config):
+    for row in config.rows:
+        if row.name == "nf_band":
+            row.values = [value for value in row.values if value.point == TYPICAL]
+    write_command_log(tmp_path, TYPICAL, TRIMMED_LOG)
+    columns = inputs.noise_share_columns(tmp_path, config)
+    assert [(point, greatest) for point, greatest, _ in columns] == [(TYPICAL, True)]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("noise_share_stage2_gate_pct = 2.5951\n", "", "no noise_share_stage2_gate_pct"),
+    ("noise_share_stage1_pct = 13.3500", "noise_share_stage1_pct = 15.3500", "sum to 102.00%"),
+])
+def test_noise_shares_missing_or_off_fail(tmp_path, config, old, new, message):
+    assert old in TRIMMED_LOG
+    write_command_log(tmp_path, TYPICAL, TRIMMED_LOG)
+    write_command_log(tmp_path, GREATEST_NF, TRIMMED_LOG.replace(old, new))
+    with pytest.raises(DatasheetError, match=message):
+        inputs.noise_share_columns(tmp_path, config)
