@@ -22,9 +22,9 @@ Fix
 ---
 
 M1 went to 300 um (60 fingers of 5 um, still 4.0 mA, replica scaled to keep 1:20) and
-Cblk to 4.2 pF (45 x 45 um MIM). The sweep below was run on the schematic at tt with the
-stand-in bias of the scratch decks (build/lead, not kept). Q_BP is the fitted value at
-the board side of the pad.
+Cblk to 4.2 pF (45 x 45 um MIM). The sweep below was run on the schematic at tt in
+scratch decks under build/, which were not committed, with a stand-in bias in place of
+lna_bias. Q_BP is the fitted value at the board side of the pad.
 
 .. list-table::
    :header-rows: 1
