@@ -13,12 +13,41 @@ GATE_SIMS := build/signoff/kudlna.sim.gate/spec/gate
 
 all: deps layout build/match/match.sp
 
-# Python packages of pyproject.toml, installed from PyPI when one of them will not import
+# Python packages
+# The packages of pyproject.toml are taken from the Python found when they all
+# import there. Else make keeps them in a virtual environment of the project's
+# own, .venv, outside build/ so that make clean keeps it. Its bin goes first on
+# PATH for every step, since the command benches in signoff/*.toml call a bare
+# python3.
 IMPORTS := numpy, scipy, skrf, matplotlib, pytest
-REQUIREMENTS = $(shell $(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))')
-deps:
-	@$(PYTHON) -c "import $(IMPORTS)" 2>/dev/null || $(PYTHON) -m pip install --quiet $(REQUIREMENTS)
+BASE_PYTHON := $(PYTHON)
+REQUIREMENTS = $(shell $(BASE_PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))')
+VENV := .venv
+VENV_STAMP :=
+ifneq ($(shell $(BASE_PYTHON) -c "import $(IMPORTS)" 2>/dev/null && echo found),found)
+VENV_STAMP := $(VENV)/kudlna-packages.stamp
+override PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+endif
+
+deps: $(VENV_STAMP)
 	@$(PYTHON) -c "import $(IMPORTS)"
+
+# Without ensurepip (Debian's python3 lacks it until python3-venv is installed)
+# python3 -m venv fails and leaves a venv with no pip, so the probe comes first.
+# The venv is built under a temporary name and renamed only once its packages
+# import. Its scripts then still name the temporary folder on their first line,
+# which is why every step runs python3 -m.
+$(VENV)/kudlna-packages.stamp: pyproject.toml
+	@$(BASE_PYTHON) -c "import ensurepip" 2>/dev/null || { \
+	  echo "deps: $(BASE_PYTHON) has no ensurepip, so it cannot make a venv with pip (on Debian: apt-get install python3-venv)" >&2; exit 1; }
+	rm -rf $(VENV).new
+	$(BASE_PYTHON) -m venv $(VENV).new
+	$(VENV).new/bin/python3 -m pip install --quiet $(REQUIREMENTS)
+	$(VENV).new/bin/python3 -c "import $(IMPORTS)"
+	touch $(VENV).new/$(notdir $@)
+	rm -rf $(VENV)
+	mv $(VENV).new $(VENV)
 
 # drawn blocks, one Magic script each, GDS into build/layout
 LAYOUT_BLOCKS := lna_cascode lna_bias lna_trimdac lna_fb
@@ -50,14 +79,14 @@ layout: $(LAYOUTS) $(MACRO_LEF)
 GATE_CSVS := $(foreach corner,$(GATE_CORNERS),build/match/gate_$(corner).csv)
 
 build/match/gate_%.csv: $(wildcard cells/*.sp) $(LAYOUTS) benches/gate.sp benches/fixture.sp kudlna/gate.py \
-  kudlna/deck.py kudlna/gate_resistance.py kudlna/trimmed.py $(CONFIG)
+  kudlna/deck.py kudlna/gate_resistance.py kudlna/trimmed.py $(CONFIG) | deps
 	mkdir -p build/match
 	signoff sim $(CONFIG) gate --corner $*
 	cp $(GATE_SIMS)/$*/gate.csv $@
 
 gate: $(GATE_CSVS)
 
-build/match/match.sp: $(GATE_CSVS) kudlna/fano.py kudlna/match.py kudlna/gate.py
+build/match/match.sp: $(GATE_CSVS) kudlna/fano.py kudlna/match.py kudlna/gate.py | deps
 	$(PYTHON) -m kudlna.match $(foreach corner,$(GATE_CORNERS),--gate $(corner)=build/match/gate_$(corner).csv) \
 	  --out build/match/match.sp | tee build/match/match.log
 
@@ -67,17 +96,17 @@ match: build/match/match.sp
 
 # wiring that the assembly adds between blocks: the macro's extraction less its
 # leaves' own, beside the loads that kudlna_core holds (the README compares them)
-wireload: layout
+wireload: deps layout
 	signoff extract signoff/kudlna_macro.toml kudlna_macro
 	signoff extract $(CONFIG) $(LAYOUT_BLOCKS)
 	mkdir -p build/wireload
 	$(PYTHON) -m kudlna.wireload --macro build/extracted/kudlna_macro.spice \
 	  $(foreach block,$(LAYOUT_BLOCKS),--leaf $(block)=build/extracted/$(block).spice) | tee build/wireload/wireload.md
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q
 
-signoff: build/match/match.sp $(MACRO_LEF)
+signoff: deps build/match/match.sp $(MACRO_LEF)
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done
@@ -112,7 +141,7 @@ RETURN_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low
 RETURN_ZERO := --at l_return=0 --at r_return=0
 RETURN_TWICE := --at l_return=2e-10 --at r_return=0.06
 
-crossings: $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).toml)
+crossings: deps $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).toml)
 	for bench in sp trimmed; do \
 	  signoff sim -j 4 $(CONFIG) $$bench --corner $(RETURN_CORNERS) $(CROSSING_AT) $(RETURN_ZERO) \
 	    > build/crossings/return_zero.$$bench.log 2>&1; \
@@ -149,7 +178,7 @@ $(RECORDS): $(CONFIG) Makefile
 	printf 'include = "$(CONFIG)"\nname = "kudlna_records"\n\n[[bench]]\nname = "touchstone"\ncommand = "python3 -m kudlna.touchstone"\n$(RECORD_CELLS)\n\n[[bench]]\nname = "linearity"\ncommand = "python3 -m kudlna.linearity run --iip3-corners $(call commas,$(IIP3_CORNERS))"\n$(RECORD_CELLS)\nminutes = 120\n' > $@
 
 # S-parameters at the trimmed code, one file a corner in build/touchstone
-touchstone: $(RECORDS)
+touchstone: deps $(RECORDS)
 	mkdir -p build/touchstone
 	rm -f build/touchstone/kudlna_*.s2p
 	signoff sim -j 2 $(RECORDS) touchstone --corner $(call commas,$(RECORD_CORNERS)) $(RECORD_AT) \
@@ -166,7 +195,7 @@ touchstone: $(RECORDS)
 # exit status decides whether the target fails.
 LINEARITY_CORNERS := $(IIP3_CORNERS) $(filter-out $(IIP3_CORNERS),$(RECORD_CORNERS))
 LINEARITY_SIM = signoff sim -j 2 $(RECORDS) linearity --corner $(call commas,$(LINEARITY_CORNERS)) $(RECORD_AT)
-linearity: $(RECORDS)
+linearity: deps $(RECORDS)
 	mkdir -p build/linearity
 	$(LINEARITY_SIM) > build/linearity/signoff.log 2>&1 || true
 	$(PYTHON) -m kudlna.linearity table --runs $(RECORD_RUNS).linearity/spec/linearity --suffix iref_scale_1.0 \
@@ -183,6 +212,6 @@ pictures: layout
 
 # datasheet from the last signoff run of kudlna.toml, committed; the block sizes
 # come from the GDS that each block's own run extracted, read with KLAYOUT_PYTHON
-datasheet:
+datasheet: deps
 	$(KLAYOUT_PYTHON) -m kudlna.layout_size $(LAYOUT_BLOCKS) --out build/datasheet/layout_size.json
 	$(PYTHON) -m kudlna.datasheet --run build/signoff/kudlna --out doc
