@@ -277,8 +277,20 @@ make            # main job: the Python packages if one is missing, the four layo
 make test       # pytest, then signoff run on each configuration in signoff/, then the pending list
 ```
 
-Both install the packages of `pyproject.toml` from PyPI when one of them does not import.
-`.ci/run` checks for the system tools first, then runs both. `make match`
+When the packages of `pyproject.toml` all import with the `python3` found on PATH, both use
+it. Otherwise make installs them from PyPI into a virtual environment of the project's own,
+`.venv`, which `make clean` keeps, and runs every Python step and every signoff call with
+`.venv/bin` first on PATH. This is the case on Debian's own python3, which refuses `pip install`. The command
+benches call a bare `python3`, so signoff run by hand needs that PATH too:
+
+```
+PATH=$PWD/.venv/bin:$PATH signoff sim signoff/kudlna.toml sp --corner tt
+```
+
+Debian's python3 makes a venv only with the python3-venv package. The build needs `PDK_ROOT`
+for Magic's rc file, and `make pictures` and `make datasheet` need `PYTHON_EXE` (below).
+`.ci/run` checks for the system tools first, installs python3-venv where `python3` has no
+ensurepip, then runs both. `make match`
 copies the synthesised network to `module/match.sp`, which must be done and committed whenever
 lna_cascode changes, since a [[rebuilt]] entry holds the committed file to the built one.
 `make pictures` renders the layout pictures in `doc/` with `$PYTHON_EXE` (a Python with the
