@@ -3,6 +3,10 @@
 .include fixture.sp
 .include ../module/match.sp
 
+* top of the wide sweep, which kudlna.stability raises to 60 GHz
+.param sp_top_hz=20e9
+.csparam sp_top_hz={sp_top_hz}
+
 * amplifier on its module, port 1 at the module input, port 2 at RFOUT on the chip's VSS
 vdd1 board1 0 {vdd}
 xpkg1 board1 rfin_board vdd1_chip vss1_chip vssrf1_chip rfin1 package
@@ -33,7 +37,7 @@ sp lin 57 2.36g 2.5g 0
 wrs2p band.s2p
 sp lin 81 1.5g 3.5g 0
 wrs2p wide.s2p
-sp dec 40 0.1g 20g 0
+sp dec 40 0.1g $&sp_top_hz 0
 wrs2p module.s2p
 let S_1_1 = S_3_3
 let S_1_2 = S_3_4
