@@ -9,7 +9,7 @@ CONFIG := signoff/kudlna.toml
 GATE_CORNERS := tt ss_hot ff_cold
 GATE_SIMS := build/signoff/kudlna.sim.gate/spec/gate
 
-.PHONY: all deps layout pictures match gate test pytest signoff pending crossings touchstone linearity clean datasheet wireload
+.PHONY: all deps layout pictures match gate test pytest signoff pending crossings touchstone linearity stability clean datasheet wireload
 
 all: deps layout build/match/match.sp
 
@@ -175,7 +175,10 @@ commas = $(subst $(space),$(comma),$(strip $(1)))
 
 $(RECORDS): $(CONFIG) Makefile
 	mkdir -p build/records
-	printf 'include = "$(CONFIG)"\nname = "kudlna_records"\n\n[[bench]]\nname = "touchstone"\ncommand = "python3 -m kudlna.touchstone"\n$(RECORD_CELLS)\n\n[[bench]]\nname = "linearity"\ncommand = "python3 -m kudlna.linearity run --iip3-corners $(call commas,$(IIP3_CORNERS))"\n$(RECORD_CELLS)\nminutes = 120\n' > $@
+	printf 'include = "$(CONFIG)"\nname = "kudlna_records"\n' > $@
+	printf '\n[[bench]]\nname = "touchstone"\ncommand = "python3 -m kudlna.touchstone"\n$(RECORD_CELLS)\n' >> $@
+	printf '\n[[bench]]\nname = "linearity"\ncommand = "python3 -m kudlna.linearity run --iip3-corners $(call commas,$(IIP3_CORNERS))"\n$(RECORD_CELLS)\nminutes = 120\n' >> $@
+	printf '\n[[bench]]\nname = "stability"\ncommand = "python3 -m kudlna.stability run --top-ghz $(STABILITY_TOP_GHZ)"\n$(RECORD_CELLS)\n' >> $@
 
 # S-parameters at the trimmed code, one file a corner in build/touchstone
 touchstone: deps $(RECORDS)
@@ -202,6 +205,20 @@ linearity: deps $(RECORDS)
 	  --corners $(call commas,$(RECORD_CORNERS)) --iip3-corners $(call commas,$(IIP3_CORNERS)) \
 	  --command "make linearity ($(LINEARITY_SIM))" --out build/linearity/linearity.csv; status=$$?; \
 	cp build/linearity/linearity.csv doc/linearity.csv; exit $$status
+
+# least mu and mu' of the module and the bare core up to 60 GHz at the trimmed
+# code, at every corner and IREF, recorded in doc/stability.csv. As for
+# linearity, the table step decides whether the target fails.
+STABILITY_TOP_GHZ := 60
+STABILITY_IREFS := 0.8,1.0,1.2
+STABILITY_SIM = signoff sim -j 2 $(RECORDS) stability --corner $(call commas,$(RECORD_CORNERS)) --at iref_scale=$(STABILITY_IREFS)
+stability: deps $(RECORDS)
+	mkdir -p build/stability
+	$(STABILITY_SIM) > build/stability/signoff.log 2>&1 || true
+	$(PYTHON) -m kudlna.stability table --runs $(RECORD_RUNS).stability/spec/stability \
+	  --corners $(call commas,$(RECORD_CORNERS)) --irefs $(STABILITY_IREFS) \
+	  --command "make stability ($(STABILITY_SIM))" --out build/stability/stability.csv; status=$$?; \
+	cp build/stability/stability.csv doc/stability.csv; exit $$status
 
 # layout pictures for the docs, committed; KLAYOUT_PYTHON must have the klayout module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
