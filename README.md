@@ -297,12 +297,13 @@ lna_cascode changes, since a [[rebuilt]] entry holds the committed file to the b
 klayout module), `make crossings` reruns the crossing record of `doc/crossings.rst`, and `make
 wireload` prints the wiring that the macro adds between blocks beside kudlna_core's loads.
 
-Three more targets run outside CI, each on the extracted netlists at the trimmed code:
+Four more targets run outside CI, each on the extracted netlists at the trimmed code:
 
 | target | what it writes |
 |---|---|
 | `make touchstone` | `build/touchstone/kudlna_CORNER.s2p` for every corner (not committed) |
 | `make linearity` | input P1dB and IIP3 at 2.44 GHz into `doc/linearity.csv` (committed, with its command and date) |
+| `make stability` | the least mu and mu' of the module and of the bare core from 0.1 to 60 GHz at every corner and IREF, each with its frequency, S21 and \|S22\|, into `doc/stability.csv` (committed, with its command and date) |
 | `make datasheet` | `doc/datasheet.md` and its plots, from the last `signoff run signoff/kudlna.toml` and the model's parameters in that run |
 
 `make touchstone` ran on 2026-12-25 on commit 20a1e9f, with the package at its nominal return
