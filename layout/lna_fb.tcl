@@ -57,32 +57,37 @@ set bus_top 32.2
 place xcc sky130_fd_pr__cap_mim_m3_1 1.5 0 {w 18 l 18} 1
 rect metal4 0 0.06 2.0 18.34
 
-# ---- Mn: 8 fingers of 5 um at L 0.15 -----------------------------------------------------
+# ---- Mn: 32 fingers of 1.25 um at L 0.15 -------------------------------------------------
 
 # The generator contacts even fingers at the bottom and odd ones at the top, so
-# both gate bars are drawn and joined by end bars. Source stripes (even) take
-# the lower half and drain stripes the upper half, each to a met2 plate.
-set xn 8.0
+# both gate bars are drawn and joined by end bars. Each stripe has one via, the
+# sources (even) near its bottom to the VSS plate and the drains near its top to
+# the D plate. A via of 0.4 um holds one cut with 0.125 um of met1 at each end,
+# more than via.5a asks of the 0.23 um stripe.
+set xn 6.0
 set yn 22.0
-set nfingers 8
+set nfingers 32
+set finger 1.25
 set mn_right [expr {$xn + 0.48 * $nfingers + 0.29}]
-place xmn sky130_fd_pr__nfet_01v8 $xn $yn [list w 5 l 0.15 nf $nfingers guard 0]
+set stripe_top [expr {$yn + 0.44 + $finger}]
+set upper_bar [expr {$stripe_top + 0.16}]
+place xmn sky130_fd_pr__nfet_01v8 $xn $yn [list w $finger l 0.15 nf $nfingers guard 0]
 
 rect metal1 [expr {$xn - 1.0}] [expr {$yn - 0.4}] [expr {$mn_right + 1.0}] [expr {$yn + 0.28}]
-rect metal1 [expr {$xn - 1.0}] [expr {$yn + 5.6}] [expr {$mn_right + 1.0}] [expr {$yn + 6.3}]
-rect metal1 [expr {$xn - 1.0}] [expr {$yn - 0.4}] [expr {$xn - 0.4}] [expr {$yn + 6.3}]
-rect metal1 [expr {$mn_right + 0.4}] [expr {$yn - 0.4}] [expr {$mn_right + 1.0}] [expr {$yn + 6.3}]
+rect metal1 [expr {$xn - 1.0}] $upper_bar [expr {$mn_right + 1.0}] [expr {$upper_bar + 0.7}]
+rect metal1 [expr {$xn - 1.0}] [expr {$yn - 0.4}] [expr {$xn - 0.4}] [expr {$upper_bar + 0.7}]
+rect metal1 [expr {$mn_right + 0.4}] [expr {$yn - 0.4}] [expr {$mn_right + 1.0}] [expr {$upper_bar + 0.7}]
 
 for {set stripe 0} {$stripe <= $nfingers} {incr stripe} {
     set left [expr {$xn + 0.015 + 0.48 * $stripe}]
     if {$stripe % 2 == 0} {
-        rect via1 $left [expr {$yn + 0.55}] [expr {$left + 0.26}] [expr {$yn + 2.55}]
+        rect via1 $left [expr {$yn + 0.44}] [expr {$left + 0.26}] [expr {$yn + 0.84}]
     } else {
-        rect via1 $left [expr {$yn + 3.05}] [expr {$left + 0.26}] [expr {$yn + 5.35}]
+        rect via1 $left [expr {$stripe_top - 0.4}] [expr {$left + 0.26}] $stripe_top
     }
 }
-rect metal2 $xn [expr {$yn + 0.45}] $mn_right [expr {$yn + 2.65}]
-rect metal2 $xn [expr {$yn + 2.95}] $mn_right [expr {$yn + 5.45}]
+rect metal2 $xn [expr {$yn + 0.35}] $mn_right [expr {$yn + 0.9}]
+rect metal2 $xn [expr {$stripe_top - 0.49}] $mn_right [expr {$stripe_top + 0.06}]
 
 # ---- G: Cc's top plate up to the lower gate bar, and the upper bar to the top edge -------
 
@@ -92,9 +97,9 @@ rect metal2 8.8 19.8 11.2 21.0
 rect metal3 8.8 19.8 11.2 21.0
 rect metal4 8.8 17.0 11.2 21.0
 
-rect metal1 9.5 [expr {$yn + 5.6}] 10.5 [expr {$yn + 7.3}]
-rect via1 9.7 [expr {$yn + 6.6}] 10.3 [expr {$yn + 7.2}]
-rect metal2 9.5 [expr {$yn + 6.5}] 10.5 $top_edge
+rect metal1 9.5 $upper_bar 10.5 [expr {$upper_bar + 1.7}]
+rect via1 9.7 [expr {$upper_bar + 1.0}] 10.3 [expr {$upper_bar + 1.6}]
+rect metal2 9.5 [expr {$upper_bar + 0.9}] 10.5 $top_edge
 
 # ---- VSS: substrate tap beside Mn, up the left side --------------------------------------
 
@@ -102,20 +107,20 @@ tap psc psd 2.5 20.0 7.3
 rect metal1 2.4 19.7 7.4 20.5
 rect via1 2.6 19.85 4.3 20.35
 rect metal2 2.0 19.7 4.5 $top_edge
-rect metal2 2.0 [expr {$yn + 0.45}] $xn [expr {$yn + 2.65}]
+rect metal2 2.0 [expr {$yn + 0.35}] $xn [expr {$yn + 0.9}]
 
-# ---- Rf: from the drain plate up to FB ---------------------------------------------------
+# ---- Rf: above Mn's right end, from D up to FB -------------------------------------------
 
 set x_rf 19.5
-set y_rf 23.0
+set y_rf 26.0
 place xrf sky130_fd_pr__res_high_po_1p41 $x_rf $y_rf {w 1.41 l 6.3 guard 0}
 set rf_top [expr {$y_rf + 10.46}]
 
-# D from the drain plate past Rf's lower contact to the bus over Co
-rect metal2 $mn_right [expr {$yn + 2.95}] 23.2 [expr {$yn + 4.2}]
-rect metal2 [expr {$x_rf - 0.1}] $y_rf [expr {$x_rf + 1.51}] [expr {$yn + 4.2}]
+# D from the drain plate up the column beside Co to the bus, with Rf's lower contact
+rect metal2 $mn_right [expr {$stripe_top - 0.49}] 23.2 [expr {$stripe_top + 0.06}]
+rect metal2 22.0 [expr {$stripe_top - 0.49}] 23.2 $bus_top
 rect via1 [expr {$x_rf + 0.2}] [expr {$y_rf + 0.2}] [expr {$x_rf + 1.21}] [expr {$y_rf + 1.9}]
-rect metal2 22.0 [expr {$yn + 2.95}] 23.2 $bus_top
+rect metal2 [expr {$x_rf - 0.1}] $y_rf 23.2 [expr {$y_rf + 2.0}]
 
 # FB: upper contact to met2, left to its own column beside G's
 rect via1 [expr {$x_rf + 0.2}] [expr {$rf_top - 1.9}] [expr {$x_rf + 1.21}] [expr {$rf_top - 0.2}]
