@@ -8,13 +8,15 @@
 * whose capacitance sets the loop's pole.
 xcc G IN sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
-* gain device: 32 fingers of 1.25 um at 1.2 mA, gm about 10 mS. Fed from one end
-* at L 0.15, the gate poly is about 9 ohm (13 ohm at res high), where 8 fingers of
-* 5 um had 86 ohm that extraction leaves out. The 1.25 um bin has a higher Vth and
-* costs about 0.8 dB of stage-2 gain against 5 um fingers. Junction figures are the
-* drawn stripes', perimeters with the gate edges as Magic extracts them.
-xmn D G VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=32
-+ ad=6.6 as=6.96 pd=50.56 ps=53.64
+* gain device: 25 fingers of 1.6 um at 1.2 mA, gm about 10 mS. Fed from one end at
+* L 0.15, the gate poly is about 13 ohm (18 ohm at res high), where 8 fingers of 5 um
+* had 86 ohm that extraction leaves out. Narrow fingers have a higher Vth and less gm,
+* so we take the widest that keep the poly under 15 ohm (20 at res high) at exactly
+* 40 um. 32 fingers of 1.25 um gave about 0.25 dB less stage-2 gain at ss_hot_low.
+* Junction figures are the drawn stripes', perimeters with the gate edges as Magic
+* extracts them.
+xmn D G VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=25
++ ad=6.83 as=6.83 pd=50.14 ps=50.14
 
 * current-source load: 48 fingers of the VBP diode's 13 um, 24 times IBIAS.
 * L is 0.5 um because at 0.15 um the load's current followed its Vsd, which is

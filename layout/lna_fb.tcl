@@ -57,7 +57,7 @@ set bus_top 32.2
 place xcc sky130_fd_pr__cap_mim_m3_1 1.5 0 {w 18 l 18} 1
 rect metal4 0 0.06 2.0 18.34
 
-# ---- Mn: 32 fingers of 1.25 um at L 0.15 -------------------------------------------------
+# ---- Mn: 25 fingers of 1.6 um at L 0.15 --------------------------------------------------
 
 # The generator contacts even fingers at the bottom and odd ones at the top, so
 # both gate bars are drawn and joined by end bars. Each stripe has one via, the
@@ -66,8 +66,8 @@ rect metal4 0 0.06 2.0 18.34
 # more than via.5a asks of the 0.23 um stripe.
 set xn 6.0
 set yn 22.0
-set nfingers 32
-set finger 1.25
+set nfingers 25
+set finger 1.6
 set mn_right [expr {$xn + 0.48 * $nfingers + 0.29}]
 set stripe_top [expr {$yn + 0.44 + $finger}]
 set upper_bar [expr {$stripe_top + 0.16}]
