@@ -357,7 +357,7 @@ def test_every_configuration_with_command_benches_names_its_gates():
 def test_schematic_drawings_of_the_cells():
     drawings = gr.schematic_drawings(config_sites("kudlna"))
     assert drawings == {"m1": gr.Drawing(120, 2.5, 0.15), "m2": gr.Drawing(40, 5.0, 0.15),
-                        "stage2": gr.Drawing(8, 5.0, 0.15)}
+                        "stage2": gr.Drawing(25, 1.6, 0.15)}
 
 
 @pytest.mark.parametrize("schematic, message", [
