@@ -421,7 +421,7 @@ def _macro(data, facts):
     ]
     row = macro["row"]
     for value in row["values"]:
-        lines.append(f"| {value.point.corner} | {macro['codes'][value.point.corner]} | {number(value.value)} "
+        lines.append(f"| {value.point.label()} | {macro['codes'][value.point]} | {number(value.value)} "
                      f"| {limit_text(row['min'], None, 'dB')} | {'met' if value.value >= row['min'] else 'missed'} |")
     lines += ["", f"![{MACRO}]({data['pictures'][MACRO]})", ""]
     return lines
@@ -557,11 +557,10 @@ def read_macro(run, lef_path, config_path):
         raise DatasheetError(f"{config_path}: no row {MACRO_ROW} with a min")
     codes = {}
     for value in values:
-        corner = value.point.corner
-        figures = read_figures(run / "spec" / "macro" / corner / "command.log")
+        figures = read_figures(run / "spec" / "macro" / value.point.folder() / "command.log")
         if "code" not in figures:
-            raise DatasheetError(f"{run}: the macro bench at {corner} printed no code")
-        codes[corner] = int(figures["code"])
+            raise DatasheetError(f"{run}: the macro bench at {value.point.label()} printed no code")
+        codes[value.point] = int(figures["code"])
     run_name = _run_name(report, config_path, run_identity(run / "report.json", report))
     return {"lef": lef, "report": report, "row": {"values": values, "min": specs[0]["min"]}, "codes": codes,
             "run_name": run_name}

@@ -279,7 +279,11 @@ def test_gate_resistances_missing_a_figure_fail(tmp_path, config):
         inputs.gate_resistances(tmp_path, config)
 
 
-def macro_run(tmp_path, codes={"tt": 5, "ss_cold": 7}, gains={"tt": 13.39, "ss_cold": 13.98}):
+MACRO_CODES = {"tt iref_scale=1.0": 5, "ss_cold iref_scale=1.2": 3, "ss_cold iref_scale=0.8": 13}
+MACRO_GAINS = {"tt iref_scale=1.0": 13.39, "ss_cold iref_scale=1.2": 13.98, "ss_cold iref_scale=0.8": 13.97}
+
+
+def macro_run(tmp_path, codes=MACRO_CODES, gains=MACRO_GAINS):
     run = tmp_path / "kudlna_macro"
     (run / "spec").mkdir(parents=True)
     (run / "report.json").write_text(json.dumps(
@@ -287,7 +291,7 @@ def macro_run(tmp_path, codes={"tt": 5, "ss_cold": 7}, gains={"tt": 13.39, "ss_c
     lines = ["row,where,value,unit,netlist"] + [f"macro_gain_db,{corner},{gain},dB,layout" for corner, gain in gains.items()]
     (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     for corner, code in codes.items():
-        folder = run / "spec" / "macro" / corner
+        folder = run / "spec" / "macro" / inputs.Point.parse(corner).folder()
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(f"m1_gate_ohm = 3.49815\ncode = {code}\ngain_2g44_db = {gains[corner]}\n")
     return run
@@ -295,18 +299,19 @@ def macro_run(tmp_path, codes={"tt": 5, "ss_cold": 7}, gains={"tt": 13.39, "ss_c
 
 def test_macro_section_gives_size_pins_and_each_corner(tmp_path):
     macro = datasheet.read_macro(macro_run(tmp_path), CASES / "macro.lef", CASES / "macro.toml")
-    assert macro["codes"] == {"tt": 5, "ss_cold": 7}
+    assert macro["codes"] == {Point.parse(where): code for where, code in MACRO_CODES.items()}
     lines = datasheet._macro({"macro": macro, "macro_lef": "macro.lef", "pictures": {"kudlna_macro": "m.png"}}, None)
     text = "\n".join(lines)
     assert "20.00 x 10.00 um" in text
     assert "| IN | input | analog | met3 | 0.00, 4.00 - 1.00, 6.00 | left |" in text
-    assert "| tt | 5 | 13.39 | >= 10 dB | met |" in text
-    assert "| ss_cold | 7 | 13.98 | >= 10 dB | met |" in text
+    assert "| tt, IREF x1.0 | 5 | 13.39 | >= 10 dB | met |" in text
+    assert "| ss_cold, IREF x1.2 | 3 | 13.98 | >= 10 dB | met |" in text
+    assert "| ss_cold, IREF x0.8 | 13 | 13.97 | >= 10 dB | met |" in text
 
 
 def test_macro_without_a_code_fails(tmp_path):
     run = macro_run(tmp_path)
-    (run / "spec" / "macro" / "tt" / "command.log").write_text("gain_2g44_db = 13.39\n")
+    (run / "spec" / "macro" / "ss_cold_iref_scale_0.8" / "command.log").write_text("gain_2g44_db = 13.97\n")
     with pytest.raises(DatasheetError, match="printed no code"):
         datasheet.read_macro(run, CASES / "macro.lef", CASES / "macro.toml")
 
