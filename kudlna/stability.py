@@ -190,7 +190,7 @@ def table(args):
         f"date {datetime.date.today().isoformat()}, commit {commit.stdout.strip() or 'unknown'}",
         f"command: {args.command}",
         "benches/sp.sp at the trimmed code, swept from 0.1 GHz at 40 points a decade, on the extracted "
-        "lna_cascode, lna_bias, lna_trimdac and lna_fb (capacitance only) with M1's and M2's gate resistance",
+        "lna_cascode, lna_bias, lna_trimdac and lna_fb (capacitance only) with the gate resistance of the devices in signoff/kudlna.toml's gates",
         "module: module input to RFOUT, with the network and the package; core: RFIN behind the pad to RFOUT",
     ]
     write_rows(args.out, rows, comments)
