@@ -560,3 +560,131 @@ The worst noise figure is 3.17, 3.20 and 3.27 dB (ss_hot) at the three returns. 
 worst with no return and 1.050 at twice the return (ss_hot, IREF x1.2), against 1.105 in the
 fourth round: the drawn lna_fb lowers it at 20 GHz (``doc/note_lna_fb_layout.rst``). No case
 after the trim missed a row's limit.
+
+Sixth round: stage 2 redrawn with its gate poly
+-----------------------------------------------
+
+Run on 2026-12-25 on commit e6f0bdc: stage 2's gain device redrawn as 25 fingers of 1.6 um, its
+gate poly in every RF bench beside M1's and M2's, and the network regenerated from the new gate
+fit (a 10 pF module share). The four crossings first, at the nominal return:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Q_BP
+     - DAC step (uA)
+     - settle (us)
+     - PM (deg)
+     - S21 min (dB)
+     - S11 max (dB)
+     - NF max (dB)
+     - mu min
+     - tran gain (dB)
+     - trim error (%)
+   * - ss, -20 C, 1.98 V
+     - 4.32
+     - 164
+     - 3.88
+     - 60.5
+     - 13.21
+     - -13.07
+     - 2.35
+     - 1.052
+     - 12.66
+     - 0.95
+   * - ff, 85 C, 1.62 V, high
+     - 4.00
+     - 157
+     - 4.11
+     - 61.2
+     - 12.06
+     - -13.72
+     - 3.21
+     - 1.052
+     - 11.45
+     - 1.12
+   * - ss, -20 C, low
+     - 4.44
+     - 140
+     - 2.41
+     - 65.6
+     - 11.80
+     - -12.80
+     - 2.39
+     - 1.054
+     - 11.17
+     - 0.95
+   * - ss, 85 C, low
+     - **4.58**
+     - 151
+     - 2.43
+     - 66.0
+     - 11.50
+     - -12.59
+     - 3.19
+     - 1.053
+     - 11.01
+     - 0.95
+
+Q_BP at code 6 reaches 4.58 at ss, 85 C, low with IREF x0.8, where the trim picks code 13, as in
+the fifth round (4.60). The gate_q row at nominal IREF reads 4.42 (ss_hot). Against the fifth
+round the least S21 fell by 0.8 to 1.2 dB at three crossings, the cost of the narrow fingers'
+gm (``doc/note_stage2_gate.rst``), and rose by 0.3 dB at ff, 85 C, 1.62 V, high. The loop's
+margin rose by 2 to 3 degrees at the same three and fell from 65.6 to 61.2 degrees at that
+one. No row's limit was missed after the trim.
+
+The return's crossings, after the production trim, each figure the worst over IREF x0.8, x1.0 and
+x1.2. The nominal column is ``signoff run signoff/kudlna.toml`` on e6f0bdc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S11 max, no return (dB)
+     - S11 max, nominal (dB)
+     - S11 max, twice (dB)
+     - S21 min, no return (dB)
+     - S21 min, nominal (dB)
+     - S21 min, twice (dB)
+   * - tt
+     - -15.92
+     - -13.58
+     - -11.60
+     - 12.23
+     - 12.40
+     - 12.48
+   * - ss_hot
+     - -14.97
+     - -12.37
+     - -10.31
+     - 12.52
+     - 12.67
+     - 12.71
+   * - ss_cold
+     - -15.22
+     - -12.73
+     - -10.71
+     - 12.70
+     - 12.83
+     - 12.87
+   * - ff_cold
+     - -15.35
+     - -14.17
+     - -12.75
+     - 12.07
+     - 12.26
+     - 12.37
+   * - ss_hot_low
+     - -14.68
+     - -12.59
+     - -10.83
+     - 11.31
+     - 11.50
+     - 11.61
+
+S11 over the band holds the -10 dB budget at twice the return by 0.31 dB (ss_hot, IREF x0.8 to
+x1.2), against 0.05 dB in the fifth round. At ss_hot S11 is 0.17 to 0.26 dB lower than in the
+fifth round at each of the three returns. The worst noise figure is 3.25, 3.28 and 3.34 dB (ss_hot) at the three returns. mu is
+1.050 at worst with no return and 1.051 at twice the return (ss_hot, IREF x1.2). No case after
+the trim missed a row's limit.
