@@ -308,11 +308,110 @@ and get their rows with the work that builds them.
        x1.2 and code 12 for ss_hot at IREF x0.8); trim_cover_mismatch (2.95%, tt, IREF x1.2,
        sample 29); lvs of lna_bias.
 
+Review of the drawn macro
+-------------------------
+
+A reading of the landed macro, with the trimmed benches of a clean-clone sign-off run, found
+S1-S7, and a review of the repair plan found V1-V5. S6 (views for an integrator) and S7 (the
+model's S11 and NF away from its fitted points) are not built yet and get their rows with that
+work. The runs named here were made on commit e6f0bdc unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Stage 2's gain device was 8 fingers of 5 um, each fed from one end: 86 ohm of gate poly
+       at typical and 109 ohm at res high, in no netlist. With it put in, NF over the band rose
+       by about 0.1 dB at tt and ss_hot.
+     - understates NF and overstates S21
+     - Redrawn at the same 40 um and L 0.15 um as 25 fingers of 1.6 um, 12.9 ohm at typical and
+       18.0 ohm at res high, and put into every RF bench by the rewrite as the site stage2
+       (``doc/note_stage2_gate.rst``).
+     - Every RF command bench prints stage2_gate_ohm; ``tests/test_gate_resistance.py`` reads
+       25 fingers of 1.6 um from the schematic; nf_band (3.28 dB, ss_hot, IREF x1.2) and
+       gain_band (11.50 dB, ss_hot_low, IREF x1.2) with it.
+   * - S2
+     - The noise bench named 58% of the output noise and left the rest in one remainder, so no
+       figure said where NF could still be won.
+     - hides the noise budget
+     - ``kudlna.noise_shares`` sorts the device totals of ngspice's noise plot at 2.44 GHz into
+       16 buckets by explicit ordered rules on the subcircuit path, with no remainder.
+     - The noise and trimmed benches print noise_share_*_pct at every corner and IREF;
+       ``tests/test_noise_shares.py``; the datasheet's noise table at tt and at the worst NF.
+   * - S3
+     - The least mu (1.050) sat at 19.95 GHz, the top of the sweep, and was still falling.
+     - unknown stability above 20 GHz
+     - ``make stability`` sweeps the sp deck at the trimmed code to 60 GHz at every corner and
+       IREF. The locked row is unchanged.
+     - ``doc/stability.csv``: mu and mu' above 1 everywhere up to 59.6 GHz; ``tests/test_stability.py``.
+   * - S4
+     - On Debian's own python3 (PEP 668) a clean clone's ``make`` stopped at pip.
+     - no build on a system Python
+     - make builds a virtual environment of its own in ``.venv`` when the packages do not
+       import, and puts its bin first on PATH for every Python and signoff step.
+     - A clean clone built and passed pytest with ``PATH=/usr/local/bin:/bin:/usr/bin`` and an
+       empty HOME (README, Using it), and .ci/run once with that PATH.
+   * - S5
+     - The macro's row ran at tt, ss_cold and ff_cold at nominal IREF, while the leaves' least
+       S21 at 2.44 GHz is at ss_hot_low, IREF x1.2.
+     - misses the macro's worst case
+     - ``signoff/kudlna_macro.toml`` gains ss_hot_low, and macro_gain_db runs at IREF x0.8,
+       x1.0 and x1.2.
+     - macro_gain_db at four corners and three IREF (README, The macro).
+   * - V1
+     - Adding stage 2 to the one list of sites would break lna_cascode's own configuration,
+       whose netlist holds no lna_fb, and the read-back took the drawing from the fingers that
+       it found, so a missed finger passed.
+     - a wrong or missing gate resistance
+     - Each configuration names its devices in ``[vars] gates`` (kudlna: m1, m2, stage2 in the
+       leaves; lna_cascode: m1 and m2; the macro: all three in its flat netlist). A device not
+       found is an error, the count and width are held to the schematic's nf and w, and a
+       finger of that size still on the old gate net fails.
+     - ``tests/test_gate_resistance.py``: each configuration's sites on its own netlist, the
+       kudlna sites on lna_cascode alone, a finger missing, a finger outside the resistor.
+   * - V2
+     - The gate bench simulates the whole amplifier, so the redrawn lna_fb moves the fitted
+       gate, and the Rf fault's patch edits lines that the redraw moves.
+     - a network made for the old circuit
+     - ``make match`` was rerun and committed with the redraw (10 pF module share, Q_BP 4.43),
+       the patch regenerated, and ``make crossings`` rerun (sixth round).
+     - The [[rebuilt]] check; the fault stage2_rf_narrow (now on loop_margin_budget);
+       ``doc/crossings.rst``.
+   * - V3
+     - NF at tt from stage 2 would spend the loop margin and the trim range that the low-gain
+       setting needs.
+     - order of work
+     - The NF aim waits until the low-gain setting and the detector stand.
+     - Not built yet, by design.
+   * - V4
+     - Prefix sums of ngspice's noise vectors count each device twice, and a remainder makes
+       any sum 100%.
+     - a share table that can be fooled
+     - Device totals only, checked against their children, no remainder, an unassigned vector
+       or empty bucket is an error, and the sum must be within 1 of 100%.
+     - ``tests/test_noise_shares.py``: a divider deck with known shares, a vector counted
+       twice, one that no rule takes, an empty bucket, a sum off 100%.
+   * - V5
+     - Without python3-venv, ``python3 -m venv`` leaves a directory with no pip, which a rule
+       keyed on the directory would reuse.
+     - a broken build that looks built
+     - ensurepip is probed first, the venv is built under a temporary name and renamed once
+       its packages import, the rule is keyed on a stamp, and .ci/run installs python3-venv
+       where ensurepip is missing.
+     - A venv left without pip and stamp was rebuilt; a Python without ensurepip stopped with a
+       message (both run by hand, outside CI).
+
 Found while building
 --------------------
 
-These cases came up in the project's own work on the production trim, the linearity record and
-the model, not in a reading of the plan.
+These cases came up in the project's own work on the production trim, the linearity record,
+the model and stage 2's redraw, not in a reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -349,3 +448,19 @@ the model, not in a reading of the plan.
        (``doc/note_model_supply.rst``).
      - model_gain at every corner in ``signoff run signoff/kudlna.toml``; the fault
        load_coil_loss.
+   * - B4
+     - The narrow fingers that bring stage 2's gate poly down carry a higher Vth in the kit's
+       models and less gm at the same 1.2 mA. Against 8 fingers of 5 um, the worst S21 over the
+       band fell from 12.65 to 11.50 dB (ss_hot_low, IREF x1.2).
+     - spends the 12 dB worst-corner S21 budget
+     - The widest fingers that keep the poly under 15 ohm at typical (1.6 um) are drawn, and
+       W stays at 40 um to keep the loop margin for the low-gain attenuator
+       (``doc/note_stage2_gate.rst``).
+     - gain_band and function at every corner; stage2_gain in ``signoff/lna_fb.toml``.
+   * - B5
+     - With the lower loop gain of the redrawn stage 2, the Rf slip of stage2_rf_narrow left
+       46.2 deg at ss_hot, so the locked 45 deg row no longer caught it.
+     - a fault that tests nothing
+     - The project's own row loop_margin_budget holds the plan's 55 deg budget, which also keeps
+       room for an attenuator at G, and the fault is aimed at it.
+     - The fault stage2_rf_narrow in ``signoff run signoff/kudlna.toml``.

@@ -69,8 +69,9 @@ Measured figures
 
 "Before" runs were made on commit f2e6033 (8 fingers of 5 um) and "after" runs on 8b3d2e1
 (25 fingers of 1.6 um), each after ``make``. Every figure in the table comes from the extracted
-layout of the drawn blocks. None of them holds stage 2's gate poly, which the gate-resistance rewrite does not
-yet cover. The network in ``module/match.sp`` is the committed one in both.
+layout of the drawn blocks. None of them holds stage 2's gate poly, since the gate-resistance
+rewrite did not cover it yet on these commits, and the network in ``module/match.sp`` is the one
+committed before the redraw in both.
 
 .. list-table::
    :header-rows: 1
@@ -113,17 +114,57 @@ IREF x1.2 is now 1.7 dB above its 10 dB limit, and the tran gain 1.0 dB above it
 ``signoff run signoff/lna_fb.toml`` and ``signoff run signoff/kudlna_macro.toml`` pass on
 8b3d2e1. The whole ``signoff run signoff/kudlna.toml`` and the crossings were not run.
 
-Open items
-----------
+In the whole amplifier
+----------------------
 
-The stage2_rf_narrow fault (``tests/faults/stage2_rf_narrow.patch``) was regenerated for the new
-script and applies, but the loop row no longer catches it. With it applied and lna_fb rebuilt in
-a scratch copy of 8b3d2e1, the loop bench gave at least 46.2 deg (ss_hot) over the five corners
-of ``signoff/kudlna.toml``, against 42.6 deg at ss_hot on f2e6033. A longer Rf did not help on
-the 32-finger layout, where 0.35 um at 8, 10 and 13 um gave 45.8, 45.6 and 45.9 deg at ss_cold.
-The fault needs another aim.
+With the redrawn device, its gate poly in every RF bench and the network regenerated from the
+new gate fit (``make match``, a 10 pF module share in place of 9 pF), ``signoff run
+signoff/kudlna.toml`` on the extracted core gave the figures below. The "8 x 5 um" column is the
+same run on commit c41ae39, where the rewrite already put the old device's 86 ohm in front of
+its fingers. Each figure is the worst over the five corners and three IREF, after trim.
 
-The gate fit moves with the redraw, so ``make`` now builds a network that differs from
-``module/match.sp``. The fit at tt went from 17.60 ohm, 0.9154 pF and 0.546 nH (Q_BP 4.489) to
-17.64 ohm, 0.9164 pF and 0.541 nH (Q_BP 4.432), and the match picks a 10 pF module share
-instead of 9 pF. The committed network was not regenerated.
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 8 x 5 um, 86 ohm
+     - 25 x 1.6 um, 13 ohm
+   * - gain_band (dB)
+     - 12.65 (ss_hot_low, x1.2)
+     - 11.50 (ss_hot_low, x1.2)
+   * - function, transient gain (dB)
+     - 11.87 (ss_hot_low, x1.2)
+     - 11.01 (ss_hot_low, x1.2)
+   * - nf_band (dB)
+     - 3.32 (ss_hot, x1.2)
+     - 3.28 (ss_hot, x1.2)
+   * - nf_typical_stretch (dB)
+     - 2.65 (tt, x1.2)
+     - 2.64 (tt, x1.2)
+   * - s11_band (dB)
+     - -12.10 (ss_hot, x1.0)
+     - -12.37 (ss_hot, x1.0)
+   * - mu_stability
+     - 1.052
+     - 1.050
+   * - loop_margin (deg)
+     - 58.6 (ss_hot)
+     - 61.0 (ss_cold)
+
+Every locked row is met, but the worst S21 over the band is now 11.50 dB against the plan's
+12 dB worst-corner budget. The redraw trades stage-2 gain for loop margin at the same current.
+More width at 1.6 um would buy the gm back, since Cc (0.67 pF) and not the gate (about 31 fF)
+sets G's capacitance, but it would also give back the loop margin that the low-gain setting's
+attenuator at G will spend. We keep W at 40 um until that setting is designed.
+
+The planted fault
+-----------------
+
+The stage2_rf_narrow fault (``tests/faults/stage2_rf_narrow.patch``, Rf drawn 0.35 um wide) was
+regenerated for the new script. With the lower loop gain the locked 45 deg row no longer catches
+it: with the patch applied and lna_fb rebuilt in a scratch copy of the tree, the loop bench gave
+48.1, 46.2, 46.3, 50.6 and 48.4 deg at tt, ss_hot, ss_cold, ff_cold and ss_hot_low. Without it
+the same bench gives 61.0 deg and more. The fault is now aimed at the project's own row
+loop_margin_budget, which holds the plan's 55 deg worst-corner budget for the stage-2 loop. An
+ideal 2.7 pF from G to VSS, the size of the low-gain attenuator's first estimate, gave 50.0 deg
+at ss_cold and 50.3 deg at ss_hot in a scratch copy of the loop bench on these circuits.

@@ -7,8 +7,8 @@ A bias mirror sets both stages from a reference current, and a 4-bit DAC on that
 the supply current to 5.5 mA in production. The input match is an off-chip Fano-Chebyshev
 band-pass network on the module, synthesised by `kudlna.match` from the gate impedance of the
 extracted first stage. A capacitive Norton transformer in that network turns the module's share
-of the gate's series C (9 pF in the network that `make match` made for 20a1e9f, with the
-package and M1's gate resistance) and brings Fano's source level of about 29 ohm to 50 ohm (`doc/note_match_norton.rst`).
+of the gate's series C (10 pF in the network that `make match` made for e6f0bdc, with the
+package and the gate resistance of M1, M2 and stage 2's gain device) and brings Fano's source level of about 29 ohm to 50 ohm (`doc/note_match_norton.rst`).
 The four blocks are drawn in Magic and assembled into one hard macro, kudlna_macro, with its LEF
 abstract (see The macro below).
 
@@ -29,50 +29,62 @@ abstract (see The macro below).
 ## Results
 
 Every figure below comes from one `signoff run signoff/kudlna.toml` (signoff 1.6c) on
-2026-12-25, on commit 20a1e9f. Its verdict is SIGNOFF PASS, and `signoff/pending` is empty.
+2026-12-25, on commit e6f0bdc. Its verdict is SIGNOFF PASS, and `signoff/pending` is empty.
 `doc/datasheet.md` is generated from the same run. Every row simulates the extracted layouts of
 lna_cascode, lna_bias, lna_trimdac and lna_fb (capacitance only), joined by kudlna_core with
 the wire loads that the macro's extraction gives (see The macro below), so the status column
 says "extracted core". Every bench holds the amplifier in its package (see Package below), with
-the ground return at its nominal 0.1 nH and 0.03 ohm, and every RF bench holds M1's and M2's
-gate resistance (see Gate resistance below). "After trim" rows use the code that the production
+the ground return at its nominal 0.1 nH and 0.03 ohm, and every RF bench holds the gate
+resistance of M1, M2 and stage 2's gain device (see Gate resistance below). "After trim" rows use the code that the production
 trim picks at 27 C and 1.8 V, over the corners tt, ss_hot, ss_cold, ff_cold and ss_hot_low (ss,
 1.62 V, 85 C, res and cap low, a crossing kept as a fifth corner) and IREF x0.8, x1.0, x1.2.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| gain_band: S21 over 2.36-2.5 GHz, after trim | >= 10 dB | 12.70 dB | ss_hot_low, IREF x1.2 | met, extracted core |
-| gain_2g44_low: S21 at 2.44 GHz, after trim | >= 10 dB | 12.94 dB | ss_hot_low, IREF x1.2 | met, extracted core |
-| gain_spread_db: spread of S21 at 2.44 GHz, after trim | <= 3 dB | 1.17 dB | over all | met, extracted core |
-| gain_spread_untrimmed_db: the same at reset code 8 (printed) | none | 3.85 dB | over all | printed |
-| s11_band: S11 over the band, after trim | <= -8 dB | -12.12 dB | ss_hot, IREF x1.0 | met, extracted core |
-| nf_band: noise figure over the band, after trim | <= 4.5 dB | 3.20 dB | ss_hot, IREF x1.2 | met, extracted core |
+| gain_band: S21 over 2.36-2.5 GHz, after trim | >= 10 dB | 11.50 dB | ss_hot_low, IREF x1.2 | met, extracted core |
+| gain_2g44_low: S21 at 2.44 GHz, after trim | >= 10 dB | 11.74 dB | ss_hot_low, IREF x1.2 | met, extracted core |
+| gain_spread_db: spread of S21 at 2.44 GHz, after trim | <= 3 dB | 1.36 dB | over all | met, extracted core |
+| gain_spread_untrimmed_db: the same at reset code 8 (printed) | none | 4.01 dB | over all | printed |
+| s11_band: S11 over the band, after trim | <= -8 dB | -12.37 dB | ss_hot, IREF x1.0 | met, extracted core |
+| nf_band: noise figure over the band, after trim | <= 4.5 dB | 3.28 dB | ss_hot, IREF x1.2 | met, extracted core |
 | mu_stability: mu over 0.1-20 GHz, module and bare core | >= 1 | 1.050 | ss_hot, IREF x1.2 | met, extracted core |
 | dac_monotonic: least DAC step, 30 mismatch samples | >= 0 uA | 156 uA | tt, sample 24 | met, extracted core |
-| idd_typical: supply current after trim | <= 11 mA | 5.53 mA | tt, IREF x0.8 | met, extracted core |
-| trim_cover: trimmed current from 5.5 mA | <= 3 % | 1.44 % | tt, IREF x1.2 | met, extracted core |
-| model_gain: model against transistors at 2.44 GHz | <= 0.5 dB | 0.043 dB | ff_cold | met, model against extracted core |
-| function_typical: transient gain, -30 dBm tone | >= 10 dB | 12.30 dB | tt, IREF x1.2 | met, extracted core |
-| function: the same at every corner | >= 10 dB | 11.91 dB | ss_hot_low, IREF x1.2 | met, extracted core |
-| loop_margin: stage-2 loop phase margin | >= 45 deg | 58.6 deg | ss_hot | met, extracted core |
-| startup: settling after EN rises | <= 10 us | 3.84 us | ss_cold, IREF x0.8 | met, extracted core |
-| s11_band_stretch (stretch) | <= -12 dB | -12.12 dB | ss_hot, IREF x1.0 | met, extracted core |
-| nf_typical_stretch (stretch) | <= 3 dB | 2.59 dB | tt, IREF x1.2 | met, extracted core |
+| idd_typical: supply current after trim | <= 11 mA | 5.52 mA | tt, IREF x0.8 | met, extracted core |
+| trim_cover: trimmed current from 5.5 mA | <= 3 % | 1.48 % | tt, IREF x1.2 | met, extracted core |
+| model_gain: model against transistors at 2.44 GHz | <= 0.5 dB | 0.048 dB | ff_cold | met, model against extracted core |
+| function_typical: transient gain, -30 dBm tone | >= 10 dB | 11.82 dB | tt, IREF x1.2 | met, extracted core |
+| function: the same at every corner | >= 10 dB | 11.01 dB | ss_hot_low, IREF x1.2 | met, extracted core |
+| loop_margin: stage-2 loop phase margin | >= 45 deg | 61.0 deg | ss_cold | met, extracted core |
+| startup: settling after EN rises | <= 10 us | 3.93 us | ss_cold, IREF x0.8 | met, extracted core |
+| s11_band_stretch (stretch) | <= -12 dB | -12.37 dB | ss_hot, IREF x1.0 | met, extracted core |
+| nf_typical_stretch (stretch) | <= 3 dB | 2.64 dB | tt, IREF x1.2 | met, extracted core |
 
 The project adds rows of its own for cases found in design review:
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| gate_q: fitted Q_BP at the board side of the RFIN pad | <= 4.5 | 4.44 | ss_hot | met, extracted core |
+| gate_q: fitted Q_BP at the board side of the RFIN pad | <= 4.5 | 4.42 | ss_hot | met, extracted core |
 | load_compensation_drive: Vgs of stage 1's compensation device | >= 1.5 V | 1.62 V | ss_hot | met, extracted core |
-| trim_cover_mismatch: trim over 30 mismatch samples | <= 3 % | 2.26 % | tt, IREF x1.2, sample 13 | met, extracted core |
+| trim_cover_mismatch: trim over 30 mismatch samples | <= 3 % | 2.17 % | tt, IREF x1.2, sample 13 | met, extracted core |
 | iref_pin_voltage: IREF pin voltage at IREF x1.2, reset code | <= 0.9 V | 0.748 V | ss_cold | met, extracted core |
+| loop_margin_budget: stage-2 loop phase margin against the plan's worst-corner budget, which keeps room for an attenuator at G | >= 55 deg | 61.0 deg | ss_cold | met, extracted core |
 
-At tt with nominal IREF the trim picks code 6, where S21 at 2.44 GHz is 13.36 dB, NF 2.53 dB
-and S11 over the band -13.54 dB. Drawing lna_fb cost about 0.7 dB of S21 against its schematic,
-and it took mu from about 1.13 to 1.05. The least mu sits at 20 GHz, the top of its range, at
-every corner, so the limit of 1 is met but the plan's budget of 1.1 is not
-(`doc/note_lna_fb_layout.rst`).
+At tt with nominal IREF the trim picks code 6, where S21 at 2.44 GHz is 12.71 dB, NF at 2.44
+GHz 2.58 dB and S11 over the band -13.59 dB. Drawing lna_fb cost about 0.7 dB of S21 against
+its schematic, and it took mu from about 1.13 to 1.05 (`doc/note_lna_fb_layout.rst`).
+Redrawing stage 2's gain device with narrow fingers for its gate poly cost another 1.15 dB of
+the worst S21 over the band, from 12.65 to 11.50 dB, since narrow fingers carry a higher Vth in
+the kit's models, and gave the stage-2 loop 2 to 3 degrees (`doc/note_stage2_gate.rst`).
+
+The least mu over 0.1-20 GHz sits at 20 GHz, the top of the row's range, at every corner.
+`make stability` swept the same sp deck to 60 GHz at every corner and IREF (`doc/stability.csv`,
+run on 2026-12-25 on the circuits of e6f0bdc). mu and mu' stay above 1 everywhere up to
+59.6 GHz. The least mu, 1.009 for the module and for the bare core, and the least mu' of the
+module, 1.004, are at 59.6 GHz, where S21 is under -50 dB and |S22| is 0.99, so mu follows
+1/|S22| as the output turns reactive. The least mu' of the bare core, 1.008, is at 0.1 GHz, the
+bottom of the sweep. In the Touchstone files of `make touchstone` (module input to RFOUT,
+nominal IREF, every corner) mu falls under the plan's budget of 1.1 only above 12.6 GHz, where
+S21 is under -36 dB.
 
 The transient gain sits about 1 dB under the small-signal S21, because the function rows'
 -30 dBm tone is at the input 1 dB compression point (finding L2 in `doc/design_review.rst`).
@@ -82,10 +94,11 @@ the gate resistance, at the trimmed code (`doc/linearity.csv`, run on 2026-12-25
 619423c, whose circuits are those of 20a1e9f). IIP3 is -19.72 dBm at tt into the port, -20.03
 dBm at tt into the mixer alone, and -20.33 dBm at worst (ss_hot_low into the mixer alone).
 Every figure of that record was measured
-(the intercept is taken as `doc/note_iip3_accuracy.rst` describes). Four budgets of the plan
-are not met, though no limit rests on them. The bias block draws about 0.28 mA against 0.2 mA
-(lna_bias's own bench, extracted, at tt). Settling after EN takes up to 3.84 us against the
-3 us budget. mu reads 1.050 at worst against the 1.1 budget, as above. The trim range is tight
+(the intercept is taken as `doc/note_iip3_accuracy.rst` describes). Five budgets of the plan
+are not met, though no limit rests on them. The worst S21 over the band is 11.50 dB against
+the 12 dB worst-corner budget, since the stage-2 redraw. The bias block draws about 0.28 mA
+against 0.2 mA (lna_bias's own bench, extracted, at tt). Settling after EN takes up to 3.93 us
+against the 3 us budget. mu reads 1.050 at worst against the 1.1 budget, as above. The trim range is tight
 at its ends: without mismatch ff_cold at IREF x1.2 trims to code 1 and ss_hot at IREF x0.8 to
 code 13, and the 30 mismatch samples at tt use codes 0 to 14 (trim_cover_mismatch,
 `doc/note_trim_range.rst`).
@@ -94,14 +107,14 @@ code 13, and the 30 mismatch samples at tt use codes 0 to 14 (trim_cover_mismatc
 
 Each drawn block has a Magic script in `layout/`, its own configuration of kind analog in
 `signoff/`, and a bench that holds the block alone, loaded by a model of its next stage. The
-figures come from one `signoff run` of each configuration on 2026-12-25, on commit 20a1e9f, at
+figures come from one `signoff run` of each configuration on 2026-12-25, on commit e6f0bdc, at
 tt, ss_cold (1.62 V, -20 C, res and cap high) and ff_cold (1.98 V, -20 C, res and cap low), on
 the extracted netlist. The pictures are made by `make pictures`.
 
 | block | size (um) | drc, lvs, pex | own row | worst value |
 |---|---|---|---|---|
 | lna_cascode | 182.9 x 194.4 | pass | gate_q: Q_BP of the stage alone at the board side of the pad, with M1's and M2's gate resistance, <= 4.5 | 4.24 (ss_cold) |
-| lna_fb | 118.4 x 50.0 | pass | stage2_gain: V(OUT)/V(IN) at 2.44 GHz into the port and the mixer, fed from a model of stage 1's load, >= -9.2 dB | -8.19 dB (tt) |
+| lna_fb | 118.4 x 50.0 | pass | stage2_gain: V(OUT)/V(IN) at 2.44 GHz into the port and the mixer, fed from a model of stage 1's load, >= -9.2 dB | -8.86 dB (tt) |
 | lna_bias | 79.0 x 64.7 | pass | load2_current_ratio: stage-2 load current per IBIAS, 21.6-26.4 | 22.16 (ss_cold) |
 | lna_trimdac | 71.1 x 41.5 | pass | dac_step: least IBIAS step between codes, >= 1.04 uA | 1.93 uA (ss_cold) |
 
@@ -118,7 +131,8 @@ bleed that gives RFIN a DC level behind the module's series C
 input's real part positive up to 20 GHz (`doc/note_input_stability.rst`). The bleed, the
 damping and M1's ring return on VSSRF rather than VSS, so that the load current's bounce on the
 package's downbonds stays out of the gate loop (`doc/note_package_return.rst`). lna_fb holds Cc
-on its left edge with its bottom plate on IN, the gain device and Rf beside it, the p-channel
+on its left edge with its bottom plate on IN, the gain device (25 fingers of 1.6 um, for its
+gate poly, `doc/note_stage2_gate.rst`) with Rf above its right end, the p-channel
 load in its n-well over the drain bus that joins Co's three units, and OUT on Co's bottom plates
 at the right edge (`doc/note_lna_fb_layout.rst`). lna_trimdac holds its 57 units in one
 common-centroid array with a ring of dummies: 24 reference units, 17 base units, the 15 leg
@@ -161,20 +175,25 @@ reads them from that LEF:
 holds the four leaves with FB tied to G. drc, lvs, pex and lef pass on the flat macro, and its
 one row, macro_gain_db, is S21 at 2.44 GHz of the extracted macro with the coils, the module
 network and the package, at the code that the production trim picks on the macro itself, with
-M1's and M2's gate resistance (`kudlna.macrobench`). The planted fault macro_vbc_stub draws
-lna_bias's VBC stub at the VB1 pin's height, and lvs catches it.
+the gate resistance of M1, M2 and stage 2's gain device (`kudlna.macrobench`). It runs at tt,
+ss_cold, ff_cold and ss_hot_low, the leaves' worst corner, at IREF x0.8, x1.0 and x1.2. The
+planted fault macro_vbc_stub draws lna_bias's VBC stub at the VB1 pin's height, and lvs
+catches it.
 
-From one `signoff run signoff/kudlna_macro.toml` on 2026-12-25, on commit 20a1e9f (SIGNOFF PASS),
-on the flat extracted macro:
+From one `signoff run signoff/kudlna_macro.toml` on 2026-12-25, on commit e6f0bdc (SIGNOFF
+PASS), on the flat extracted macro, beside the least S21 at 2.44 GHz of the leaves, each
+extracted on its own and joined by kudlna_core, from `signoff run signoff/kudlna.toml` on the
+same commit (trim codes in brackets):
 
-| corner | trim code | macro_gain_db: S21 at 2.44 GHz (dB) | limit |
-|---|---|---|---|
-| tt | 6 | 13.40 | >= 10 dB |
-| ss_cold | 7 | 13.97 | >= 10 dB |
-| ff_cold | 5 | 13.61 | >= 10 dB |
+| corner | IREF x0.8 | IREF x1.0 | IREF x1.2 | leaves, least over IREF |
+|---|---|---|---|---|
+| tt | 12.79 (12) | 12.73 (6) | 12.67 (2) | 12.65 |
+| ss_cold | 13.14 (13) | 13.14 (7) | 13.14 (3) | 13.10 |
+| ff_cold | 12.51 (10) | 12.61 (5) | 12.49 (1) | 12.50 |
+| ss_hot_low | 11.77 (13) | 11.75 (7) | 11.75 (3) | 11.74 |
 
-At tt the flat macro gives 13.40 dB where the leaves, each extracted on its own and joined by
-kudlna_core, give 13.36 dB at the same code.
+The limit is 10 dB. The macro's least, 11.75 dB at ss_hot_low and IREF x1.2, lies 0.02 dB
+above the leaves' 11.74 dB there.
 
 `signoff/kudlna.toml` still lists the four leaves with their layouts, so that the loop bench can
 open the FB-G tie. The wire loads that kudlna_core puts on the nets between blocks now take the
@@ -235,9 +254,9 @@ through the downbonds.
 
 The return's figure is a nominal one for several downbonds in parallel. `make crossings` runs
 the sp and trimmed benches at every corner and IREF with the return at zero and at twice that
-figure, and `doc/crossings.rst` records the worst S11 over the band after trim as -14.80 dB with
-no return and -10.05 dB with twice the return (ss_hot), against the -10 dB budget, in its fifth
-round (run on 2026-12-25 on the circuits of 20a1e9f).
+figure, and `doc/crossings.rst` records the worst S11 over the band after trim as -14.97 dB with
+no return and -10.31 dB with twice the return (ss_hot), against the -10 dB budget, in its sixth
+round (run on 2026-12-25 on commit e6f0bdc).
 
 ## Gate resistance
 
@@ -252,18 +271,63 @@ Magic technology file at the corner's resistor setting (48.2 ohm/sq and 152 ohm 
 |---|---|---|---|---|
 | M1 | 120 fingers of 2.5 um, L 0.15 um | 3.50 ohm | 4.68 ohm | 2.39 ohm |
 | M2 | 40 fingers of 5 um, L 0.15 um | 17.19 ohm | 21.80 ohm | 13.02 ohm |
+| stage 2's gain device (xmn in lna_fb) | 25 fingers of 1.6 um, L 0.15 um | 12.94 ohm | 18.02 ohm | 8.08 ohm |
 
-The same module rewrites the netlist that signoff hands a command bench. The fingers of
-lna_cascode with a source or drain on LS (M1) or on LD (M2) have their gates moved to a new net
-behind one resistor of that value, and the result is read back before use. The RF benches all
+The same module rewrites the netlist that signoff hands a command bench. Each configuration
+names the devices that its netlist must hold in `[vars] gates`, each by the cell that holds
+its fingers and a net on their source or drain, and its command benches take that list as
+`--gates $gates`:
+
+| configuration | gates |
+|---|---|
+| `signoff/kudlna.toml` (and the records of the Makefile) | M1 by LS and M2 by LD in lna_cascode, stage 2 by its drain D in lna_fb |
+| `signoff/lna_cascode.toml` | M1 and M2, since its netlist holds lna_cascode alone |
+| `signoff/kudlna_macro.toml` | all three in the flat macro, stage 2 by its flat drain net xfb_d |
+
+The fingers found have their gates moved to a new net behind one resistor of the drawing's
+value. A device not found is an error, never a skip. The result is read back before use:
+the count and width of the fingers must equal the nf and w of the device in its schematic
+(xm1, xm2, xmn), and no finger of that size may stay on the old gate net. The RF benches all
 run as commands through it (sp, noise, rf_tran, gate, trimmed, trim_mm and model in
 `signoff/kudlna.toml`, cascode_alone in `signoff/lna_cascode.toml`, macro in
-`signoff/kudlna_macro.toml`, where the rewrite finds M1 and M2 in the flat macro, and the
-touchstone and linearity records), so S21, S11, NF, mu, the transient gain, the gate fit and the network, and
-model_gain all hold with it. The start-up, DAC and loop benches, and lna_bias's and
+`signoff/kudlna_macro.toml`, and the touchstone, linearity and stability records), so S21, S11,
+NF, mu, the transient gain, the gate fit and the network, and model_gain all hold with it. The start-up, DAC and loop benches, and lna_bias's and
 lna_trimdac's and lna_fb's own benches, are plain decks and run without it. M1 was 60 fingers of 5 um until
 the gate resistance was counted, 11.5 ohm at typical, which cost 0.43 dB of NF at tt
-(`doc/note_gate_resistance.rst`).
+(`doc/note_gate_resistance.rst`). Stage 2's gain device was 8 fingers of 5 um, 86 ohm at
+typical. Its narrower fingers carry a higher Vth in the kit's models, and the redraw cost
+1.15 dB of the worst S21 over the band (`doc/note_stage2_gate.rst`).
+
+## Noise by block
+
+The noise and trimmed benches print the share of the output noise at 2.44 GHz that each block
+gives (`kudlna.noise_shares`). The noise deck writes ngspice's noise plot to a raw file, and the
+device totals in it (each MOSFET's, resistor's and diode's total beside its own sources) are
+sorted by explicit rules on their place in the netlist, in order, with no remainder. A vector
+that no rule takes, a bucket left empty or a sum more than 1 away from 100% fails the bench.
+From the trimmed bench of the same run on e6f0bdc, on the extracted core:
+
+| block | tt, IREF x1.0 (%) | ss_hot, IREF x1.2, greatest NF (%) |
+|---|---|---|
+| 50 ohm source | 56.05 | 53.05 |
+| module network, inductors | 8.33 | 7.88 |
+| module network, capacitors | 0.84 | 0.80 |
+| RFIN bond wire and ESD diodes | 0.24 | 0.22 |
+| ground returns and VDD feed | 0.07 | 0.08 |
+| IREF source and pin drivers | 0.00 | 0.00 |
+| stage 1, MOSFETs | 13.40 | 17.44 |
+| M1's gate poly | 2.06 | 2.46 |
+| M2's gate poly | 0.58 | 0.81 |
+| stage 2's gate poly | 0.40 | 0.38 |
+| stage 1, resistors | 5.18 | 6.02 |
+| LS coil | 0.84 | 0.82 |
+| LD coil | 0.22 | 0.26 |
+| stage 2, MOSFETs | 10.46 | 8.66 |
+| Rf | 1.22 | 1.03 |
+| bias and DAC | 0.11 | 0.09 |
+
+The shares take the source at the corner's temperature, as ngspice's output noise does. The
+noise figure swaps the source's own noise for that at 290 K.
 
 ## Using it
 
@@ -292,7 +356,8 @@ for Magic's rc file, and `make pictures` and `make datasheet` need `PYTHON_EXE` 
 `.ci/run` checks for the system tools first, installs python3-venv where `python3` has no
 ensurepip, then runs both. `make match`
 copies the synthesised network to `module/match.sp`, which must be done and committed whenever
-lna_cascode changes, since a [[rebuilt]] entry holds the committed file to the built one.
+anything that the gate bench simulates changes (the gate bench holds the whole amplifier),
+since a [[rebuilt]] entry holds the committed file to the built one.
 `make pictures` renders the layout pictures in `doc/` with `$PYTHON_EXE` (a Python with the
 klayout module), `make crossings` reruns the crossing record of `doc/crossings.rst`, and `make
 wireload` prints the wiring that the macro adds between blocks beside kudlna_core's loads.
@@ -306,10 +371,10 @@ Four more targets run outside CI, each on the extracted netlists at the trimmed 
 | `make stability` | the least mu and mu' of the module and of the bare core from 0.1 to 60 GHz at every corner and IREF, each with its frequency, S21 and \|S22\|, into `doc/stability.csv` (committed, with its command and date) |
 | `make datasheet` | `doc/datasheet.md` and its plots, from the last `signoff run signoff/kudlna.toml` and the model's parameters in that run |
 
-`make touchstone` ran on 2026-12-25 on commit 20a1e9f, with the package at its nominal return
-and M1's and M2's gate resistance, and wrote the five files, each of 150 points (0.1-19.95 GHz
-at 40 a decade, and 2.36-2.5 GHz in 2.5 MHz steps), with S21 at 2.44 GHz from 12.94 dB
-(ss_hot_low) to 14.10 dB (ss_hot) on the extracted core.
+`make touchstone` ran on 2026-12-25 on the circuits of e6f0bdc, with the package at its nominal
+return and the gate resistance of M1, M2 and stage 2's gain device, and wrote the five files,
+each of 150 points (0.1-19.95 GHz at 40 a decade, and 2.36-2.5 GHz in 2.5 MHz steps), with S21
+at 2.44 GHz from 11.74 dB (ss_hot_low) to 13.10 dB (ss_cold) on the extracted core.
 
 ## The model and the production trim
 
@@ -339,7 +404,7 @@ then, every row or part that is not done stands in `signoff/pending`, which `mak
 | fault | slip | caught by |
 |---|---|---|
 | dac_msb_row | the DAC array's last row typed with its leg-2 and leg-3 units swapped | dac_monotonic |
-| stage2_rf_narrow | the stage-2 feedback resistor drawn at 0.35 um instead of 1.41 um in lna_fb's script | loop_margin |
+| stage2_rf_narrow | the stage-2 feedback resistor drawn at 0.35 um instead of 1.41 um in lna_fb's script | loop_margin_budget (46.2 deg at ss_hot with it; the locked 45 deg row no longer catches it since the stage-2 redraw, `doc/note_stage2_gate.rst`) |
 | load_coil_loss | the load coil's series R typed as 185.2 ohm instead of 18.52 ohm (Q 1.2), which the model keeps at Q 12 | model_gain |
 | trimdac_msb_unit | one MSB unit of the DAC array typed as a leg-2 unit | lvs of lna_trimdac |
 | macro_vbc_stub | lna_bias's VBC stub drawn at the VB1 pin's height in the macro's script | lvs of kudlna_macro |
@@ -352,7 +417,7 @@ then, every row or part that is not done stands in `signoff/pending`, which `mak
 | layout/ | one Magic script a drawn block and one for the macro, run by `make layout` into build/layout/ |
 | module/ | the off-chip match network, generated by `kudlna.match` |
 | benches/ | ngspice decks: sp, noise, rf_tran, startup, dac, loop, gate, trim, the model's block runs, P1dB and IIP3, the macro's S-parameters, the fixture, and one deck a drawn block; the RF decks run through `kudlna.deck` |
-| kudlna/ | Python: Fano-Chebyshev equations and Norton (fano), module parts, rounding and netlist (match), gate fit (gate), gate poly resistance and the netlist rewrite (gate_resistance), plain decks as command benches (deck), S-parameters and mu (rf), trim search (trim), trimmed bench (trimmed), small-signal model (model) and its bench (modelbench), the macro's bench (macrobench), its wiring between blocks (wireload) and its LEF (lef), Touchstone files (touchstone), P1dB and IIP3 (linearity), mu and mu' to 60 GHz (stability), datasheet (the page in datasheet, with datasheet_inputs, datasheet_tables, datasheet_plots and layout_size), layout pictures (layout_png) |
+| kudlna/ | Python: Fano-Chebyshev equations and Norton (fano), module parts, rounding and netlist (match), gate fit (gate), gate poly resistance and the netlist rewrite (gate_resistance), plain decks as command benches (deck), S-parameters and mu (rf), trim search (trim), trimmed bench (trimmed), small-signal model (model) and its bench (modelbench), the macro's bench (macrobench), its wiring between blocks (wireload) and its LEF (lef), Touchstone files (touchstone), P1dB and IIP3 (linearity), mu and mu' to 60 GHz (stability), the noise's shares by block (noise_shares), datasheet (the page in datasheet, with datasheet_inputs, datasheet_tables, datasheet_plots and layout_size), layout pictures (layout_png) |
 | signoff/ | configurations, locked limits copy, pending list |
 | tests/ | pytest, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | datasheet and its plots, the model, design review table, crossing, linearity and stability records, notes on each design failure, layout pictures |
