@@ -114,11 +114,10 @@ def schematic_drawing(name, cells=CELLS):
     device = _device_fields(found[0])
     if device is None:
         raise GateResistanceError(f"{path}: {instance} is not a four-terminal device")
-    params = device[3]
-    count = _number(params, "nf", found[0], default=1)
-    if count < 1 or count != int(count):
-        raise GateResistanceError(f"{path}: nf={params['nf']} in {found[0].strip()!r}")
-    return Drawing(int(count), _number(params, "w", found[0]) / count, _number(params, "l", found[0]))
+    try:
+        return Drawing(*_finger_size(device[3], found[0]))
+    except GateResistanceError as error:
+        raise GateResistanceError(f"{path}: {error}") from None
 
 
 def schematic_drawings(sites, cells=CELLS):
@@ -249,6 +248,14 @@ def _number(params, key, line, default=None):
         raise GateResistanceError(f"{key}={params[key]} is not a plain number in {line.strip()!r}") from None
 
 
+def _finger_size(params, line):
+    """Finger count, finger width and length of a MOSFET line's parameters."""
+    count = _number(params, "nf", line, default=1)
+    if count < 1 or count != int(count):
+        raise GateResistanceError(f"nf={params['nf']} in {line.strip()!r}")
+    return int(count), _number(params, "w", line) / count, _number(params, "l", line)
+
+
 MODEL = "sky130_fd_pr__nfet_01v8"
 
 
@@ -304,12 +311,7 @@ def _fingers(lines, start, end, site, model):
         _, nodes, _, params = device
         if channel not in (nodes[0].lower(), nodes[2].lower()):
             continue
-        count = _number(params, "nf", line, default=1)
-        if count < 1 or count != int(count):
-            raise GateResistanceError(f"nf={params['nf']} in {line.strip()!r}")
-        width = _number(params, "w", line) / count
-        length = _number(params, "l", line)
-        fingers.append((index, nodes[1], int(count), width, length))
+        fingers.append((index, nodes[1], *_finger_size(params, line)))
 
     if not fingers:
         raise GateResistanceError(f"no {model} in {site.cell} has a source or drain on {site.channel_net}")
@@ -405,10 +407,8 @@ def _outside(lines, start, end, gate, width, length, model):
         device = _device_fields(line)
         if device is None or device[2].lower() != model or device[1][1].lower() != gate.lower():
             continue
-        params = device[3]
-        count = _number(params, "nf", line, default=1)
-        if round(_number(params, "w", line) / count, 4) == round(width, 4) and \
-                round(_number(params, "l", line), 4) == round(length, 4):
+        _, finger_width, finger_length = _finger_size(device[3], line)
+        if round(finger_width, 4) == round(width, 4) and round(finger_length, 4) == round(length, 4):
             names.append(device[0])
     return names
 
