@@ -56,12 +56,11 @@ def test_main_fails_outside_signoff(monkeypatch, capsys):
 
 
 NOISE_OUTPUT = "Circuit: kudlna noise\nnf_max_db = 2.5157\nnf_2g44_db = 2.4642\n"
-NOISE_RAW = Path(__file__).parent / "cases" / "noise_shares.raw"
 
 
-def test_noise_deck_prints_the_shares_after_its_figures(monkeypatch, bench):
+def test_noise_deck_prints_the_shares_after_its_figures(monkeypatch, bench, noise_raw):
     def fake_ngspice(path):
-        shutil.copy(NOISE_RAW, Path(path).parent / "noise_2g44.raw")
+        shutil.copy(noise_raw, Path(path).parent / "noise_2g44.raw")
         return NOISE_OUTPUT
 
     monkeypatch.setattr(deck, "run_ngspice", fake_ngspice)

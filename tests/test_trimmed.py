@@ -245,8 +245,8 @@ def fake_rf_decks(monkeypatch, raw=None):
     monkeypatch.setattr(trimmed.rf, "mu_min", lambda networks: 1.2)
 
 
-def test_rf_decks_give_the_noise_shares(monkeypatch, tmp_path):
-    fake_rf_decks(monkeypatch, Path(__file__).parent / "cases" / "noise_shares.raw")
+def test_rf_decks_give_the_noise_shares(monkeypatch, tmp_path, noise_raw):
+    fake_rf_decks(monkeypatch, noise_raw)
     values = trimmed.rf_decks(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 6)
     assert values["nf_max_db"] == 2.5
     assert values["noise_share_source_pct"] == pytest.approx(56.0)

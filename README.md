@@ -87,14 +87,17 @@ nominal IREF, every corner) mu falls under the plan's budget of 1.1 only above 1
 S21 is under -36 dB.
 
 The transient gain sits about 1 dB under the small-signal S21, because the function rows'
--30 dBm tone is at the input 1 dB compression point (finding L2 in `doc/design_review.rst`).
-`make linearity` recorded an input P1dB of -30.05 dBm at tt into the port and the mixer, and
--30.87 dBm at worst (ss_cold into the mixer alone), on the extracted core in its package with
-the gate resistance, at the trimmed code (`doc/linearity.csv`, run on 2026-12-25 on the tree of
-619423c, whose circuits are those of 20a1e9f). IIP3 is -19.72 dBm at tt into the port, -20.03
-dBm at tt into the mixer alone, and -20.33 dBm at worst (ss_hot_low into the mixer alone).
-Every figure of that record was measured
-(the intercept is taken as `doc/note_iip3_accuracy.rst` describes). Five budgets of the plan
+-30 dBm tone is close to the input 1 dB compression point (finding L2 in `doc/design_review.rst`).
+`make linearity` recorded an input P1dB of -29.31 dBm at tt into the port and the mixer, and
+-30.08 dBm at worst (ss_cold into the mixer alone), on the extracted core in its package with
+the gate resistance, at the trimmed code (`doc/linearity.csv`, run on 2026-12-25 on the
+circuits of e6f0bdc). IIP3 into the mixer alone is -18.90 dBm at tt. The other three IIP3
+readings (tt into the port, ss_hot_low into the port and into the mixer alone) failed and stand
+in the record as failed: at -50 dBm a tone the IM3 products lie 66 to 67 dB below the tones,
+past the 60 dB that the transient resolves, and from -45 dBm to the next level the IM3 slope
+reads 3.34 to 3.43, outside the 2.7 to 3.3 that a clean intercept needs
+(`doc/note_iip3_accuracy.rst`). On the
+circuits of 20a1e9f the same target had measured all four. Five budgets of the plan
 are not met, though no limit rests on them. The worst S21 over the band is 11.50 dB against
 the 12 dB worst-corner budget, since the stage-2 redraw. The bias block draws about 0.28 mA
 against 0.2 mA (lna_bias's own bench, extracted, at tt). Settling after EN takes up to 3.93 us

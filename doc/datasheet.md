@@ -162,20 +162,20 @@ Shares of the output noise power at 2.44 GHz, from the trimmed bench's noise dec
 
 ## Linearity
 
-Input-referred 1 dB compression and third-order intercept at 2.44 GHz, recorded by `make linearity (signoff sim -j 2 build/records/kudlna_records.toml linearity --corner tt,ss_hot_low,ss_hot,ss_cold,ff_cold --at iref_scale=1.0)` on 2026-12-25 (commit 619423c) into doc/linearity.csv. They are transient runs on the extracted layout at each corner's trimmed code with IREF x1.0; no linearity figure comes from the model. These runs are too long for the signoff run and are not part of it.
+Input-referred 1 dB compression and third-order intercept at 2.44 GHz, recorded by `make linearity (signoff sim -j 2 build/records/kudlna_records.toml linearity --corner tt,ss_hot_low,ss_hot,ss_cold,ff_cold --at iref_scale=1.0)` on 2026-12-25 (commit a4d843a) into doc/linearity.csv. They are transient runs on the extracted layout at each corner's trimmed code with IREF x1.0; no linearity figure comes from the model. These runs are too long for the signoff run and are not part of it.
 
 | corner | load | P1dB in (dBm) | IIP3 in (dBm) | gain (dB) |
 |---|---|---|---|---|
-| tt | mixer and 50 ohm port | -30.05 | -19.72 | 13.37 |
-| tt | mixer alone | -30.21 | -20.03 | 21.36 |
-| ss_hot | mixer and 50 ohm port | -30.82 | not run | 14.11 |
-| ss_hot | mixer alone | -30.78 | not run | 21.65 |
-| ss_cold | mixer and 50 ohm port | -30.82 | not run | 13.93 |
-| ss_cold | mixer alone | -30.87 | not run | 21.58 |
-| ff_cold | mixer and 50 ohm port | -30.44 | not run | 13.62 |
-| ff_cold | mixer alone | -30.83 | not run | 22.07 |
-| ss_hot_low | mixer and 50 ohm port | -30.17 | -19.98 | 12.95 |
-| ss_hot_low | mixer alone | -30.36 | -20.33 | 20.79 |
+| tt | mixer and 50 ohm port | -29.31 | failed: no clean small-signal point (-50 dBm: IM3 66.0 dB below the tones, past what the transient resolves (60 dB), -45 dBm: slopes 0.97 and 3.35, alone -18.58 dBm) | 12.72 |
+| tt | mixer alone | -29.46 | -18.9 | 20.67 |
+| ss_hot | mixer and 50 ohm port | -29.45 | not run | 12.95 |
+| ss_hot | mixer alone | -29.44 | not run | 20.48 |
+| ss_cold | mixer and 50 ohm port | -30 | not run | 13.1 |
+| ss_cold | mixer alone | -30.08 | not run | 20.72 |
+| ff_cold | mixer and 50 ohm port | -29.39 | not run | 12.63 |
+| ff_cold | mixer alone | -29.78 | not run | 21.05 |
+| ss_hot_low | mixer and 50 ohm port | -28.81 | failed: no clean small-signal point (-50 dBm: IM3 67.4 dB below the tones, past what the transient resolves (60 dB), -45 dBm: slopes 0.97 and 3.43, alone -17.90 dBm) | 11.75 |
+| ss_hot_low | mixer alone | -29 | failed: no clean small-signal point (-50 dBm: IM3 66.0 dB below the tones, past what the transient resolves (60 dB), -45 dBm: slopes 0.97 and 3.34, alone -18.31 dBm) | 19.55 |
 
 ## Layout
 
