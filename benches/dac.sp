@@ -21,7 +21,8 @@ xt0 t0_source t0 driver
 
 rsrc mod 0 50
 xmatch mod rfin_board match_network
-xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
+xgain gain gain_pin
+xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 gain kudlna
 xmix rfout vss_chip mixer_load
 
 .control

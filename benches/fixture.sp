@@ -32,6 +32,13 @@ xt1 t1 TRIM1 driver
 xt0 t0 TRIM0 driver
 .ends trim_pins
 
+* GAIN pin at .param gain, 1 for high gain and 0 for low gain
+.param gain=1
+.subckt gain_pin GAIN
+vgain level 0 {vdd*gain}
+xgain level GAIN driver
+.ends gain_pin
+
 * static pins: EN high and TRIM at .param code
 .subckt static_pins EN TRIM3 TRIM2 TRIM1 TRIM0
 ven en 0 {vdd}

@@ -10,7 +10,8 @@ xpkg board rfin_board vdd_chip vss_chip vssrf_chip rfin package
 xiref iref iref_source
 xpins en t3 t2 t1 t0 static_pins
 vin rfin_board 0 dc 0 ac 1
-xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
+xgain gain gain_pin
+xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 gain kudlna
 xmix rfout vss_chip mixer_load
 rport rfout vss_chip 50
 

@@ -15,7 +15,8 @@ vlow1 low1 0 dc 0 sin(0 {sqrt(400m*pwr(10, pin_dbm/10))} 2.43g)
 vhigh1 src1 low1 dc 0 sin(0 {sqrt(400m*pwr(10, pin_dbm/10))} 2.45g)
 rsrc1 src1 mod1 50
 xmatch1 mod1 rfin_board1 match_network
-xdut1 vdd1_chip vss1_chip vssrf1_chip 0 rfin1 rfout1 iref1 en1 t31 t21 t11 t01 kudlna
+xgain1 gain1 gain_pin
+xdut1 vdd1_chip vss1_chip vssrf1_chip 0 rfin1 rfout1 iref1 en1 t31 t21 t11 t01 gain1 kudlna
 xmix1 rfout1 vss1_chip mixer_load
 rport1 rfout1 vss1_chip 50
 
@@ -28,7 +29,8 @@ vlow2 low2 0 dc 0 sin(0 {sqrt(400m*pwr(10, pin_dbm/10))} 2.43g)
 vhigh2 src2 low2 dc 0 sin(0 {sqrt(400m*pwr(10, pin_dbm/10))} 2.45g)
 rsrc2 src2 mod2 50
 xmatch2 mod2 rfin_board2 match_network
-xdut2 vdd2_chip vss2_chip vssrf2_chip 0 rfin2 rfout2 iref2 en2 t32 t22 t12 t02 kudlna
+xgain2 gain2 gain_pin
+xdut2 vdd2_chip vss2_chip vssrf2_chip 0 rfin2 rfout2 iref2 en2 t32 t22 t12 t02 gain2 kudlna
 xmix2 rfout2 vss2_chip mixer_load
 
 .control

@@ -12,7 +12,8 @@ xiref1 iref1 iref_source
 xpins1 en1 t31 t21 t11 t01 static_pins
 rsrc1 mod1 0 50
 xmatch1 mod1 rfin_board1 match_network
-xcore1 vdd1_chip vss1_chip vssrf1_chip 0 rfin1 rfout1 iref1 en1 t31 t21 t11 t01 fb1 g1 kudlna_core
+xgain1 gain1 gain_pin
+xcore1 vdd1_chip vss1_chip vssrf1_chip 0 rfin1 rfout1 iref1 en1 t31 t21 t11 t01 gain1 fb1 g1 kudlna_core
 xmix1 rfout1 vss1_chip mixer_load
 rport1 rfout1 vss1_chip 50
 vprobe1 fb1 g1 dc 0 ac 1
@@ -24,7 +25,8 @@ xiref2 iref2 iref_source
 xpins2 en2 t32 t22 t12 t02 static_pins
 rsrc2 mod2 0 50
 xmatch2 mod2 rfin_board2 match_network
-xcore2 vdd2_chip vss2_chip vssrf2_chip 0 rfin2 rfout2 iref2 en2 t32 t22 t12 t02 fb2 g2 kudlna_core
+xgain2 gain2 gain_pin
+xcore2 vdd2_chip vss2_chip vssrf2_chip 0 rfin2 rfout2 iref2 en2 t32 t22 t12 t02 gain2 fb2 g2 kudlna_core
 xmix2 rfout2 vss2_chip mixer_load
 rport2 rfout2 vss2_chip 50
 vprobe2 fb2 g2 dc 0 ac 0

@@ -9,7 +9,8 @@ xiref iref iref_source
 xpins en t3 t2 t1 t0 static_pins
 vport1 mod 0 dc 0 ac 1 portnum 1 z0 50
 xmatch mod rfin_board match_network
-xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna_macro_top
+xgain gain gain_pin
+xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 gain kudlna_macro_top
 xmix rfout vss_chip mixer_load
 vport2 rfout vss_chip dc 0 ac 0 portnum 2 z0 50
 

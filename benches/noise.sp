@@ -10,7 +10,8 @@ xpins en t3 t2 t1 t0 static_pins
 vsrc src 0 dc 0 ac 1
 rsrc src mod 50
 xmatch mod rfin_board match_network
-xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
+xgain gain gain_pin
+xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 gain kudlna
 cmix rfout vss_chip 250f
 rmix rfout vss_chip 2k noisy=0
 rport rfout vss_chip 50 noisy=0

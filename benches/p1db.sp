@@ -14,7 +14,8 @@ xpins1 en1 t31 t21 t11 t01 static_pins
 vsrc1 src1 0 dc 0 sin(0 {sqrt(400m*pwr(10, pin_dbm/10))} 2.44g)
 rsrc1 src1 mod1 50
 xmatch1 mod1 rfin_board1 match_network
-xdut1 vdd1_chip vss1_chip vssrf1_chip 0 rfin1 rfout1 iref1 en1 t31 t21 t11 t01 kudlna
+xgain1 gain1 gain_pin
+xdut1 vdd1_chip vss1_chip vssrf1_chip 0 rfin1 rfout1 iref1 en1 t31 t21 t11 t01 gain1 kudlna
 xmix1 rfout1 vss1_chip mixer_load
 rport1 rfout1 vss1_chip 50
 
@@ -26,7 +27,8 @@ xpins2 en2 t32 t22 t12 t02 static_pins
 vsrc2 src2 0 dc 0 sin(0 {sqrt(400m*pwr(10, pin_dbm/10))} 2.44g)
 rsrc2 src2 mod2 50
 xmatch2 mod2 rfin_board2 match_network
-xdut2 vdd2_chip vss2_chip vssrf2_chip 0 rfin2 rfout2 iref2 en2 t32 t22 t12 t02 kudlna
+xgain2 gain2 gain_pin
+xdut2 vdd2_chip vss2_chip vssrf2_chip 0 rfin2 rfout2 iref2 en2 t32 t22 t12 t02 gain2 kudlna
 xmix2 rfout2 vss2_chip mixer_load
 
 .control

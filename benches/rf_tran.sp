@@ -13,7 +13,8 @@ xpins en t3 t2 t1 t0 static_pins
 vsrc src 0 dc 0 sin(0 {emf} 2.44g)
 rsrc src mod 50
 xmatch mod rfin_board match_network
-xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 kudlna
+xgain gain gain_pin
+xdut vdd_chip vss_chip vssrf_chip 0 rfin rfout iref en t3 t2 t1 t0 gain kudlna
 xmix rfout vss_chip mixer_load
 rport rfout vss_chip 50
 

@@ -14,7 +14,8 @@ xiref1 iref1 iref_source
 xpins1 en1 t31 t21 t11 t01 static_pins
 vport1 mod 0 dc 0 ac 1 portnum 1 z0 50
 xmatch mod rfin_board match_network
-xdut1 vdd1_chip vss1_chip vssrf1_chip 0 rfin1 rfout1 iref1 en1 t31 t21 t11 t01 kudlna
+xgain1 gain1 gain_pin
+xdut1 vdd1_chip vss1_chip vssrf1_chip 0 rfin1 rfout1 iref1 en1 t31 t21 t11 t01 gain1 kudlna
 xmix1 rfout1 vss1_chip mixer_load
 vport2 rfout1 vss1_chip dc 0 ac 0 portnum 2 z0 50
 
@@ -27,7 +28,8 @@ xiref2 iref2 iref_source
 xpins2 en2 t32 t22 t12 t02 static_pins
 vport3 rfin2 0 dc 0 ac 0 portnum 3 z0 50
 xesd2 rfin2 vdd2_chip vssrf2_chip esd_pad
-xdut2 vdd2_chip vss2_chip vssrf2_chip 0 rfin2 rfout2 iref2 en2 t32 t22 t12 t02 kudlna
+xgain2 gain2 gain_pin
+xdut2 vdd2_chip vss2_chip vssrf2_chip 0 rfin2 rfout2 iref2 en2 t32 t22 t12 t02 gain2 kudlna
 xmix2 rfout2 vss2_chip mixer_load
 vport4 rfout2 vss2_chip dc 0 ac 0 portnum 4 z0 50
 

@@ -5,7 +5,7 @@
 * the LS pin and returns to the module ground (MGND) on its own path. VSSRF is
 * the chip's second ground pin, beside LS, for what RFIN and M1 share with ground.
 
-.subckt kudlna_core VDD VSS VSSRF MGND RFIN RFOUT IREF EN TRIM3 TRIM2 TRIM1 TRIM0 FB G
+.subckt kudlna_core VDD VSS VSSRF MGND RFIN RFOUT IREF EN TRIM3 TRIM2 TRIM1 TRIM0 GAIN FB G
 
 xdac IREF TRIM3 TRIM2 TRIM1 TRIM0 EN IBIAS VDD VSS lna_trimdac
 xbias IBIAS EN VB1 VBC VBP VDD VSS lna_bias
@@ -33,12 +33,14 @@ cw_rfout RFOUT VSS 20f
 
 .ends kudlna_core
 
-.subckt kudlna VDD VSS VSSRF MGND RFIN RFOUT IREF EN TRIM3 TRIM2 TRIM1 TRIM0
-xcore VDD VSS VSSRF MGND RFIN RFOUT IREF EN TRIM3 TRIM2 TRIM1 TRIM0 G G kudlna_core
+.subckt kudlna VDD VSS VSSRF MGND RFIN RFOUT IREF EN TRIM3 TRIM2 TRIM1 TRIM0 GAIN
+xcore VDD VSS VSSRF MGND RFIN RFOUT IREF EN TRIM3 TRIM2 TRIM1 TRIM0 GAIN G G kudlna_core
 .ends kudlna
 
-* The drawn macro with the same coils in kudlna's place, for the macro's own bench
-.subckt kudlna_macro_top VDD VSS VSSRF MGND RFIN RFOUT IREF EN TRIM3 TRIM2 TRIM1 TRIM0
+* The drawn macro with the same coils in kudlna's place, for the macro's own bench.
+* GAIN is a pin here for the benches and goes nowhere, since the drawn
+* macro has no GAIN pin yet.
+.subckt kudlna_macro_top VDD VSS VSSRF MGND RFIN RFOUT IREF EN TRIM3 TRIM2 TRIM1 TRIM0 GAIN
 xmacro VDD VSS VSSRF RFIN RFOUT LS LD IREF EN TRIM3 TRIM2 TRIM1 TRIM0 kudlna_macro
 lls LS LS_R 1.2n
 rls LS_R MGND 1.53
