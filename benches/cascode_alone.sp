@@ -10,7 +10,8 @@ rsrc src rfin_board 50
 cw_rfin rfin vssrf_chip 20f
 
 * stage 1 and its coils, as in cells/kudlna.sp, Ls to the module ground
-xdut rfin vb1 vbc ls ld vdd_chip vss_chip vssrf_chip lna_cascode
+xgain gain gain_pin
+xdut rfin vb1 vbc ls ld vdd_chip vss_chip vssrf_chip gain lna_cascode
 lls ls ls_r 1.2n
 rls ls_r 0 1.53
 lld vdd_chip ld_r 14.5n

@@ -20,6 +20,7 @@ vsense_s2 vdd_chip vdd_s2 0
 * bias chain
 xiref iref iref_source
 xpins en t3 t2 t1 t0 static_pins
+xgain gain gain_pin
 xdac iref t3 t2 t1 t0 en ibias_dac vdd_dac vss_chip lna_trimdac
 vsense_ibias ibias_dac ibias 0
 xbias ibias en vb1 vbc vbp vdd_bias vss_chip lna_bias
@@ -31,7 +32,7 @@ cw_vbp vbp vss_chip {cw_vbp}
 * stage 1 with the pad's ESD at RFIN and its coils, Ls to the module ground
 xesd rfin vdd_chip vssrf_chip esd_pad
 cw_rfin rfin vssrf_chip {cw_rfin}
-xcas rfin vb1 vbc ls ld vdd_s1 vss_chip vssrf_chip lna_cascode
+xcas rfin vb1 vbc ls ld vdd_s1 vss_chip vssrf_chip gain lna_cascode
 lls ls ls_r {ls}
 rls ls_r 0 {rls}
 lld vdd_s1 ld_r {ld}

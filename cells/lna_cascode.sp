@@ -1,6 +1,6 @@
 * lna_cascode: inductively degenerated cascode, first stage of kudlna
 
-.subckt lna_cascode RFIN VB1 VBC LS LD VDD VSS VSSRF
+.subckt lna_cascode RFIN VB1 VBC LS LD VDD VSS VSSRF GAIN
 
 * Two grounds. VSS carries the load's return (decap, de-Q, Cvbc) to the
 * package's downbonds, whose bounce would otherwise reach the gate loop. What
@@ -70,6 +70,17 @@ xrq DEQ VSS VSS sky130_fd_pr__res_high_po_1p41 l=2
 * coil's own loss the load is about 165 ohm at 2.44 GHz, for 23 dB in stage 1
 xmq DEQ VBC VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* low-gain shunt on the load, on while GAIN is low
+* In low gain Mlow ties DEQ to ground, so that Cq (31 ohm at 2.44 GHz) shunts
+* LD and keeps its swing within M2's headroom at -10 dBm. Its source goes to
+* VSS with the rest of the load's return. Returned on VSSRF, the shunt's
+* current bounced on VSSRF's own downbond, and S11 in low gain reached -6 dB
+* with twice the nominal return.
+xplow LOW GAIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnlow LOW GAIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlow DEQ LOW VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=0.58 ps=11.16
 
 * supply decap, about 18 pF damped by 16 ohm against the 1 nH bond wire
 * Rdd is l=0.51 because the generator draws l=0.5 as a 0.34 um body, under
