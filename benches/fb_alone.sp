@@ -18,7 +18,8 @@ xpd vbp vbp supply supply sky130_fd_pr__pfet_01v8 w=26 l=0.5 nf=2 ad=3.77 as=7.5
 ibias vbp 0 50u
 
 * FB tied to G, as in the amplifier
-xdut in g g out vbp vdd 0 lna_fb
+xgain gain gain_pin
+xdut in g g out vbp vdd 0 gain lna_fb
 xmix out 0 mixer_load
 rport out 0 50
 

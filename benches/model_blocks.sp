@@ -40,7 +40,7 @@ rld ld_r ld {rld}
 cw_ld ld vss_chip {cw_ld}
 
 * stage 2, FB on G as in kudlna
-xfb in2 g2 g2 out2 vbp vdd_s2 vss_chip lna_fb
+xfb in2 g2 g2 out2 vbp vdd_s2 vss_chip gain lna_fb
 cw_rfout out2 vss_chip {cw_rfout}
 
 * 50 ohm ports, noiseless; port 2 is AC-coupled since LD sits near VDD,

@@ -10,7 +10,7 @@
 xdac IREF TRIM3 TRIM2 TRIM1 TRIM0 EN IBIAS VDD VSS lna_trimdac
 xbias IBIAS EN VB1 VBC VBP VDD VSS lna_bias
 xcas RFIN VB1 VBC LS LD VDD VSS VSSRF GAIN lna_cascode
-xfb LD G FB RFOUT VBP VDD VSS lna_fb
+xfb LD G FB RFOUT VBP VDD VSS GAIN lna_fb
 
 * degeneration coil
 lls LS LS_R 1.2n

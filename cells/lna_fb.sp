@@ -1,6 +1,6 @@
 * lna_fb: resistive shunt-feedback second stage, drives the mixer input
 
-.subckt lna_fb IN G FB OUT VBP VDD VSS
+.subckt lna_fb IN G FB OUT VBP VDD VSS GAIN
 
 * input coupling, 0.67 pF, about ten times the gate's own capacitance. With
 * 2.1 pF the gate's pole fell to 44 MHz and the loop kept only 47 degrees at ss_hot.
@@ -33,5 +33,15 @@ xrf D FB VSS sky130_fd_pr__res_high_po_1p41 l=6.3
 xco1 D OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xco2 D OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xco3 D OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+
+* low-gain attenuator, on while GAIN is low
+* In low gain Mlow grounds the bottom plates of 2.7 pF from G, which divides
+* with Cc by about 14 dB ahead of the gate.
+xplow LOW GAIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnlow LOW GAIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcatt1 G SHUNT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcatt2 G SHUNT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xmlow SHUNT LOW VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
++ ad=11.6 as=13.05 pd=4.64 ps=15.22
 
 .ends lna_fb
