@@ -71,6 +71,7 @@ RULES = (
     Rule("package", "r", "xpkg.xfeed.rbond"),
     Rule("fixture", "r", "xiref.rout"),
     Rule("fixture", "r", "xpins.*.rout"),
+    Rule("fixture", "r", "xgain.*.rout"),
     Rule("m1_gate", "r", "xdut.xcore.xcas.rm1_poly"),
     Rule("m2_gate", "r", "xdut.xcore.xcas.rm2_poly"),
     Rule("stage1_r", "r", "xdut.xcore.xcas.*.rbody"),
