@@ -2,11 +2,17 @@
 
 .subckt lna_fb IN G FB OUT VBP VDD VSS GAIN
 
-* input coupling, 0.67 pF, about ten times the gate's own capacitance. With
-* 2.1 pF the gate's pole fell to 44 MHz and the loop kept only 47 degrees at ss_hot.
-* Bottom plate on IN, so its parasitic joins stage 1's tank rather than G,
-* whose capacitance sets the loop's pole.
-xcc G IN sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* input coupling, 0.66 pF as two capacitors in series, about ten times the
+* gate's own capacitance. With 2.1 pF the gate's pole fell to 44 MHz and the
+* loop kept only 47 degrees at ss_hot.
+* Their middle node MID is the low-gain attenuator's tap. In low gain Mlow
+* grounds MID, so Cc1 (1.82 pF) shunts LD and MID keeps only a fraction of
+* LD's swing, while G sees only Cc2 (1.04 pF) to ground and the loop keeps
+* its margin. A switched MIM from G to VSS would put 2.7 pF on G instead.
+* Cc1's bottom plate is on IN, so its parasitic joins stage 1's tank, and
+* Cc2's on MID, to keep it off G, whose capacitance sets the loop's pole.
+xcc1 MID IN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc2 G MID sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
 * gain device: 25 fingers of 1.6 um at 1.2 mA, gm about 10 mS. Fed from one end at
 * L 0.15, the gate poly is about 13 ohm (18 ohm at res high), where 8 fingers of 5 um
@@ -34,14 +40,12 @@ xco1 D OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xco2 D OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xco3 D OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
-* low-gain attenuator, on while GAIN is low
-* In low gain Mlow grounds the bottom plates of 2.7 pF from G, which divides
-* with Cc by about 14 dB ahead of the gate.
+* low-gain attenuator switch, on while GAIN is low
+* Its off capacitance at MID costs high gain about 0.35 dB of S21, so it is no
+* wider than the -10 dBm compression needs.
 xplow LOW GAIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnlow LOW GAIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcatt1 G SHUNT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcatt2 G SHUNT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xmlow SHUNT LOW VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
+xmlow MID LOW VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
 + ad=11.6 as=13.05 pd=4.64 ps=15.22
 
 .ends lna_fb
