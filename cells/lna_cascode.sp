@@ -74,9 +74,10 @@ xmq DEQ VBC VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1
 * low-gain shunt on the load, on while GAIN is low
 * In low gain Mlow ties DEQ to ground, so that Cq (31 ohm at 2.44 GHz) shunts
 * LD and keeps its swing within M2's headroom at -10 dBm. Its source goes to
-* VSS with the rest of the load's return. Returned on VSSRF, the shunt's
-* current bounced on VSSRF's own downbond, and S11 in low gain reached -6 dB
-* with twice the nominal return.
+* VSS with the rest of the load's return. In a trial with a 20 um switch and
+* no attenuator in lna_fb, the shunt returned on VSSRF bounced on VSSRF's own
+* downbond, and S11 in low gain reached -6 dB with twice the nominal return
+* (-10.3 dB on VSS).
 xplow LOW GAIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnlow LOW GAIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlow DEQ LOW VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
