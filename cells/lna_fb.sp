@@ -41,7 +41,7 @@ xco2 D OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xco3 D OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * low-gain attenuator switch, on while GAIN is low
-* Its off capacitance at MID costs high gain about 0.35 dB of S21, so it is no
+* Its off capacitance at MID costs high gain 0.1 to 0.4 dB of S21, so it is no
 * wider than the -10 dBm compression needs.
 xplow LOW GAIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnlow LOW GAIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
