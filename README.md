@@ -354,7 +354,10 @@ benches call a bare `python3`, so signoff run by hand needs that PATH too:
 PATH=$PWD/.venv/bin:$PATH signoff sim signoff/kudlna.toml sp --corner tt
 ```
 
-Debian's python3 makes a venv only with the python3-venv package. The build needs `PDK_ROOT`
+`.ci/run` passed that way on a clean clone of 644f72e, with
+`PATH=/usr/local/bin:/bin:/usr/bin` (where python3 is Debian's 3.13), an empty HOME and CI=true:
+make built `.venv`, pytest passed 530 tests and all six configurations ended SIGNOFF PASS, in
+13 min 41 s on 8 cores. Debian's python3 makes a venv only with the python3-venv package. The build needs `PDK_ROOT`
 for Magic's rc file, and `make pictures` and `make datasheet` need `PYTHON_EXE` (below).
 `.ci/run` checks for the system tools first, installs python3-venv where `python3` has no
 ensurepip, then runs both. `make match`
