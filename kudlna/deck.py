@@ -4,9 +4,9 @@ import argparse
 import re
 import sys
 
-from kudlna import gate_resistance, noise_shares, rf
+from kudlna import gate_resistance, rf
 from kudlna.trimmed import (BENCHES, FAILED_MEASURE, BenchError, bench_inputs, deck_body, header_params,
-                            run_ngspice, write_deck)
+                            noise_share_figures, run_ngspice, write_deck)
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 POSTS = {"rf": rf.main}
@@ -24,11 +24,7 @@ def run(name, sites):
         raise BenchError(f"{deck}: the measure {failed[1] or failed[2]} failed")
     lines = [f"{match[1]} = {match[2]}" for match in map(FIGURE.match, text.splitlines()) if match]
     if name == "noise":
-        try:
-            shares = noise_shares.figures(folder / noise_shares.RAW_FILE)
-        except noise_shares.NoiseShareError as error:
-            raise BenchError(str(error)) from None
-        lines += [f"{figure} = {value:.4f}" for figure, value in shares.items()]
+        lines += [f"{figure} = {value:.4f}" for figure, value in noise_share_figures(folder).items()]
     return folder, lines
 
 

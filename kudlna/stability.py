@@ -195,12 +195,12 @@ def main(argv=None):
     bench.add_argument("--top-ghz", type=float, default=TOP_HZ / 1e9, help="top of the sweep")
     gate_resistance.add_sites_argument(bench)
 
-    record = commands.add_parser("table", help="gather the runs' rows into one record")
-    record.add_argument("--runs", required=True, help="the bench's folder of runs")
-    record.add_argument("--corners", required=True)
-    record.add_argument("--irefs", required=True, help="IREF scales, with commas")
-    record.add_argument("--command", required=True, help="the command line to record")
-    record.add_argument("--out", required=True)
+    table_step = commands.add_parser("table", help="gather the runs' rows into one record")
+    table_step.add_argument("--runs", required=True, help="the bench's folder of runs")
+    table_step.add_argument("--corners", required=True)
+    table_step.add_argument("--irefs", required=True, help="IREF scales, with commas")
+    table_step.add_argument("--command", required=True, help="the command line to record")
+    table_step.add_argument("--out", required=True)
 
     args = parser.parse_args(argv)
     return run(args) if args.step == "run" else table(args)

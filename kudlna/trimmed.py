@@ -160,15 +160,20 @@ def bench_inputs(sites):
     return header, netlist, Path(folder)
 
 
+def noise_share_figures(folder):
+    """The noise deck's shares of the output noise by block, from the raw file that it wrote in folder."""
+    try:
+        return noise_shares.figures(Path(folder) / noise_shares.RAW_FILE)
+    except noise_shares.NoiseShareError as error:
+        raise BenchError(str(error)) from None
+
+
 def rf_decks(folder, header, netlist, code):
     values = {}
     for name, wanted in (("noise", ["nf_max_db", "nf_2g44_db"]), ("rf_tran", ["tran_gain_db", "idd_ma"])):
         deck, text = run_bench(folder / name, name, header, netlist, code)
         values |= figures(text, wanted, deck)
-    try:
-        values |= noise_shares.figures(folder / "noise" / noise_shares.RAW_FILE)
-    except noise_shares.NoiseShareError as error:
-        raise BenchError(str(error)) from None
+    values |= noise_share_figures(folder / "noise")
 
     deck, _ = run_bench(folder / "sp", "sp", header, netlist, code)
     try:
