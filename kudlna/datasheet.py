@@ -46,7 +46,7 @@ DIAGRAM = """\
                                            --VBP--> lna_fb (p-channel load)"""
 
 GOAL_ABOUT = {
-    "gain_spread_db": "spread of S21 at 2.44 GHz over corners and IREF, after trim",
+    "gain_spread_db": "spread of S21 at 2.44 GHz over the five corners and IREF, after trim",
     "gain_spread_untrimmed_db": f"spread of S21 at 2.44 GHz over corners and IREF at the reset code {RESET_CODE}",
 }
 
@@ -167,7 +167,9 @@ def _pins(data, facts):
         "| RFIN | RF input | from the module network through the pad; DC-blocked on chip and held at 0 V "
         "by 20 kohm | | | | |",
         "| RFOUT | RF output | to the mixer input (250 fF // 2 kohm); DC-blocked on chip | | | | |",
-        f"| IREF | current input | reference current into the pin; the pin sits at "
+        f"| IREF | current input | reference current into the pin. Its range is the spread between parts, "
+        f"which the trim at 27 C and 1.8 V takes out, and IREF must then hold its trimmed value over supply "
+        f"and temperature, because the gain follows it. The pin sits at "
         f"{number(_row_high(data, 'iref_pin_voltage'))} V at most (iref_pin_voltage) "
         f"| {number(IREF_UA * iref_low)} | {number(IREF_UA)} | {number(IREF_UA * iref_high)} | uA |",
         "| EN | digital input | 1 turns the amplifier on; CMOS levels at VDD | | | | |",
@@ -199,7 +201,8 @@ def _conditions(data, facts):
         f"| process | {corner['process']} |",
         f"| supply | {number(corner['vdd'])} V (range {number(vdd_low)} to {number(vdd_high)} V) |",
         f"| temperature | {number(corner['temp'])} C (range {number(temp_low)} to {number(temp_high)} C) |",
-        f"| IREF | {number(IREF_UA)} uA (range x{number(iref_low)} to x{number(iref_high)}) |",
+        f"| IREF | {number(IREF_UA)} uA (x{number(iref_low)} to x{number(iref_high)} between parts, which the trim "
+        f"at 27 C and 1.8 V takes out; IREF must then hold its trimmed value over supply and temperature) |",
         f"| trim code | the trimmed code ({facts.typical.code} at tt) |",
         "| source | 50 ohm through the module network and the package below |",
         "| load | mixer model 250 fF // 2 kohm, plus the 50 ohm port in S-parameter and noise benches |",
@@ -210,6 +213,10 @@ def _conditions(data, facts):
         "| corner | process | VDD (V) | temperature (C) | resistors | capacitors |",
         "|---|---|---|---|---|---|",
         *corners,
+        "",
+        "These corners do not hold every crossing of the supply and temperature ranges, and fast transistors "
+        "with low passives at 85 C and 1.62 V give less gain than any of them, so the gain spread and the "
+        "least gain over the whole ranges are larger than the tables below give.",
         "",
     ]
 

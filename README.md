@@ -43,8 +43,8 @@ trim picks at 27 C and 1.8 V, over the corners tt, ss_hot, ss_cold, ff_cold and 
 |---|---|---|---|---|
 | gain_band: S21 over 2.36-2.5 GHz, after trim | >= 10 dB | 11.50 dB | ss_hot_low, IREF x1.2 | met, extracted core |
 | gain_2g44_low: S21 at 2.44 GHz, after trim | >= 10 dB | 11.74 dB | ss_hot_low, IREF x1.2 | met, extracted core |
-| gain_spread_db: spread of S21 at 2.44 GHz, after trim | <= 3 dB | 1.36 dB | over all | met, extracted core |
-| gain_spread_untrimmed_db: the same at reset code 8 (printed) | none | 4.01 dB | over all | printed |
+| gain_spread_db: spread of S21 at 2.44 GHz, after trim | <= 3 dB | 1.36 dB | the five corners and IREF | met, extracted core |
+| gain_spread_untrimmed_db: the same at reset code 8 (printed) | none | 4.01 dB | the five corners and IREF | printed |
 | s11_band: S11 over the band, after trim | <= -8 dB | -12.37 dB | ss_hot, IREF x1.0 | met, extracted core |
 | nf_band: noise figure over the band, after trim | <= 4.5 dB | 3.28 dB | ss_hot, IREF x1.2 | met, extracted core |
 | mu_stability: mu over 0.1-20 GHz, module and bare core | >= 1 | 1.050 | ss_hot, IREF x1.2 | met, extracted core |
@@ -226,7 +226,7 @@ keep their estimates of 20 fF for the wiring to the pad and to the mixer outside
 | VSSRF | ground | ground of the input (the pad's ESD, the bleed, the damping and M1's substrate ring), bonded on its own beside LS |
 | RFIN | RF input | DC-blocked on chip and held at 0 V by 20 kohm; to the module network through the pad |
 | RFOUT | RF output | DC-blocked on chip; to the mixer input |
-| IREF | current input | 50 uA into the pin, +-20 %; the pin sits at 0.748 V at most (iref_pin_voltage, ss_cold at IREF x1.2), under the 0.9 V that the reference source is given |
+| IREF | current input | 50 uA into the pin. The +-20 % is the spread between parts that the trim at 27 C and 1.8 V takes out, and IREF must then hold its trimmed value over supply and temperature, because the gain follows it. The pin sits at 0.748 V at most (iref_pin_voltage, ss_cold at IREF x1.2), under the 0.9 V that the reference source is given |
 | EN | digital input | 1 turns the amplifier on; CMOS levels at VDD |
 | TRIM3..TRIM0 | digital inputs | trim code, TRIM3 the MSB; reset code 8; 5.5 mA falls near code 6 at nominal IREF (tt) |
 | LS, LD | coil pins | the degeneration coil from LS to the module ground, and the load coil from LD to VDD, both off the macro |

@@ -28,7 +28,7 @@ kudlna is a low-noise amplifier hard macro for 2.36-2.5 GHz in SKY130, for the r
 | VSSRF | ground | ground of the input: the pad's ESD, the bleed, the damping and M1's substrate ring; bonded on its own beside LS | | 0 | | V |
 | RFIN | RF input | from the module network through the pad; DC-blocked on chip and held at 0 V by 20 kohm | | | | |
 | RFOUT | RF output | to the mixer input (250 fF // 2 kohm); DC-blocked on chip | | | | |
-| IREF | current input | reference current into the pin; the pin sits at 0.7485 V at most (iref_pin_voltage) | 40 | 50 | 60 | uA |
+| IREF | current input | reference current into the pin. Its range is the spread between parts, which the trim at 27 C and 1.8 V takes out, and IREF must then hold its trimmed value over supply and temperature, because the gain follows it. The pin sits at 0.7485 V at most (iref_pin_voltage) | 40 | 50 | 60 | uA |
 | EN | digital input | 1 turns the amplifier on; CMOS levels at VDD | | | | |
 | TRIM3..TRIM0 | digital inputs | trim code, TRIM3 the MSB; reset code 8 | 0 | 6 | 15 | |
 
@@ -43,7 +43,7 @@ Unless a figure says otherwise it is taken under these conditions.
 | process | tt |
 | supply | 1.8 V (range 1.62 to 1.98 V) |
 | temperature | 27 C (range -20 to 85 C) |
-| IREF | 50 uA (range x0.8 to x1.2) |
+| IREF | 50 uA (x0.8 to x1.2 between parts, which the trim at 27 C and 1.8 V takes out; IREF must then hold its trimmed value over supply and temperature) |
 | trim code | the trimmed code (6 at tt) |
 | source | 50 ohm through the module network and the package below |
 | load | mixer model 250 fF // 2 kohm, plus the 50 ohm port in S-parameter and noise benches |
@@ -57,6 +57,8 @@ Minimum and maximum are taken over these corners and IREF from x0.8 to x1.2, eac
 | ss_cold | ss | 1.62 | -20 | high | high |
 | ff_cold | ff | 1.98 | -20 | low | low |
 | ss_hot_low | ss | 1.62 | 85 | low | low |
+
+These corners do not hold every crossing of the supply and temperature ranges, and fast transistors with low passives at 85 C and 1.62 V give less gain than any of them, so the gain spread and the least gain over the whole ranges are larger than the tables below give.
 
 ## Package
 
@@ -112,7 +114,7 @@ The kit's nfet_01v8 has no gate resistance and the extraction is capacitance onl
 | trim_cover_mismatch | Trimmed supply current at 27 C and 1.8 V, distance from 5.5 mA, with mismatch on the DAC and every bias mirror | 0.011 |  | 2.165 | % | <= 3 % | met | extracted layout |
 | iref_pin_voltage | IREF pin voltage, settled with EN high and the reset code, at the largest reference current | 0.7003 |  | 0.7485 | V | <= 0.9 V | met | extracted layout |
 | loop_margin_budget | Phase margin of the second stage's shunt-feedback loop against the worst-corner budget, which leaves room for an attenuator at G | 61.04 | 63.33 | 66.33 | deg | >= 55 deg | met | extracted layout |
-| gain_spread_db | spread of S21 at 2.44 GHz over corners and IREF, after trim | | 1.361 | | dB | <= 3 dB | met | extracted layout |
+| gain_spread_db | spread of S21 at 2.44 GHz over the five corners and IREF, after trim | | 1.361 | | dB | <= 3 dB | met | extracted layout |
 | gain_spread_untrimmed_db | spread of S21 at 2.44 GHz over corners and IREF at the reset code 8 | | 4.009 | | dB | none | printed | extracted layout |
 
 
