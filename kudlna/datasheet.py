@@ -19,6 +19,7 @@ from kudlna.datasheet_tables import (
 )
 from kudlna.lef import LefError, pin_table, read_lef
 from kudlna.noise_shares import BUCKETS
+from kudlna.trimmed import TRIM_TEMP, TRIM_VDD
 
 CONFIG = "signoff/kudlna.toml"
 PENDING = "signoff/pending"
@@ -30,6 +31,7 @@ MACRO_LEF = "build/layout/kudlna_macro.lef"
 MACRO_ROW = "macro_gain_db"
 
 IREF_UA = 50.0
+TRIM_AT = f"{TRIM_TEMP} C and {TRIM_VDD} V"
 RESET_CODE = 8
 
 DIAGRAM = """\
@@ -131,7 +133,7 @@ def _heading(data, facts):
         "body-area radio. A cascode stage with inductive source degeneration drives a resistive "
         "shunt-feedback second stage, which drives the mixer input. A bias mirror sets both stages from "
         "a reference current, and a 4-bit DAC on that reference is trimmed in production to 5.5 mA of "
-        "supply current at 27 C and 1.8 V. The input match is an off-chip Fano-Chebyshev band-pass "
+        f"supply current at {TRIM_AT}. The input match is an off-chip Fano-Chebyshev band-pass "
         "network on the module (module/match.sp). The coils are lumped models with a Q of 12 outside the core.",
         "",
         "## Block diagram",
@@ -168,7 +170,7 @@ def _pins(data, facts):
         "by 20 kohm | | | | |",
         "| RFOUT | RF output | to the mixer input (250 fF // 2 kohm); DC-blocked on chip | | | | |",
         f"| IREF | current input | reference current into the pin. Its range is the spread between parts, "
-        f"which the trim at 27 C and 1.8 V takes out, and IREF must then hold its trimmed value over supply "
+        f"which the trim at {TRIM_AT} takes out, and IREF must then hold its trimmed value over supply "
         f"and temperature, because the gain follows it. The pin sits at "
         f"{number(_row_high(data, 'iref_pin_voltage'))} V at most (iref_pin_voltage) "
         f"| {number(IREF_UA * iref_low)} | {number(IREF_UA)} | {number(IREF_UA * iref_high)} | uA |",
@@ -177,7 +179,7 @@ def _pins(data, facts):
         f"| 0 | {facts.typical.code} | 15 | |",
         "",
         f"The typical trim code is the one that the production trim picks at tt with 50 uA of IREF. Every "
-        f"part is trimmed at 27 C and 1.8 V to the code nearest {TARGET_MA} mA, and keeps that code over "
+        f"part is trimmed at {TRIM_AT} to the code nearest {TARGET_MA} mA, and keeps that code over "
         f"supply and temperature.",
         "",
     ]
@@ -202,7 +204,7 @@ def _conditions(data, facts):
         f"| supply | {number(corner['vdd'])} V (range {number(vdd_low)} to {number(vdd_high)} V) |",
         f"| temperature | {number(corner['temp'])} C (range {number(temp_low)} to {number(temp_high)} C) |",
         f"| IREF | {number(IREF_UA)} uA (x{number(iref_low)} to x{number(iref_high)} between parts, which the trim "
-        f"at 27 C and 1.8 V takes out; IREF must then hold its trimmed value over supply and temperature) |",
+        f"at {TRIM_AT} takes out; IREF must then hold its trimmed value over supply and temperature) |",
         f"| trim code | the trimmed code ({facts.typical.code} at tt) |",
         "| source | 50 ohm through the module network and the package below |",
         "| load | mixer model 250 fF // 2 kohm, plus the 50 ohm port in S-parameter and noise benches |",
@@ -215,8 +217,8 @@ def _conditions(data, facts):
         *corners,
         "",
         "These corners do not hold every crossing of the supply and temperature ranges, and fast transistors "
-        "with low passives at 85 C and 1.62 V give less gain than any of them, so the gain spread and the "
-        "least gain over the whole ranges are larger than the tables below give.",
+        f"with low passives at {number(temp_high)} C and {number(vdd_low)} V give less gain than any of them, "
+        "so the gain spread and the least gain over the whole ranges are larger than the tables below give.",
         "",
     ]
 
@@ -313,7 +315,7 @@ def _curves(data, facts):
         "",
         f"![Supply current and gain against trim code]({PLOTS['trim']})",
         "",
-        f"Supply current and S21 at 2.44 GHz against trim code at tt, 27 C and 1.8 V, from the model with "
+        f"Supply current and S21 at 2.44 GHz against trim code at tt, {TRIM_AT}, from the model with "
         f"the parameters of the run's model bench. The circles are the run's transistor points at IREF x1.0 "
         f"from the {transistors}: the current of the trimmed code {code} in the trim search, and S21 "
         f"at that code and at the reset code {RESET_CODE}. {caption_run}",
